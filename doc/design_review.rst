@@ -1,0 +1,59 @@
+Design review findings
+======================
+
+This table lists findings R1 to R9 of the design review of the plan. For each finding it gives the failing case, the fix now in the design and the test or run that covers it. Where that test or run does not exist yet, the table names the step that brings it, numbered as in the order of work in lilmatch architecture. When you add a bench row, a planted fault or a test that covers a finding, replace the step in the same change with the name of that row, fault or test. Never name anything here as covering a finding before it runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 8 30 26 22
+
+   * - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R1. The arbiter latch takes the mutex hand-over as a new decision
+     - serious
+     - With equal pulse widths, the input that rose first also falls first, and the NAND2 mutex then grants the other side for the length of the lead. At tt with ΔT = 1.5 LSB and 2.5 ns pulses, arbiters 5 to 15 are set when STOP falls 110 to 354 ps before START, so the word reads 12 to 15 ones instead of 1.
+     - The SR latch takes a grant only while both requests are high. Its set input is NAND3(grant_A, A_buffered, B_buffered) and its reset input is NAND3(grant_B, A_buffered, B_buffered). The request path to this gating must be faster than the NAND and filter path at every corner. The gated latch is part of the arbiter from step 1.
+     - Step 3: the arbiter with pulses of 2.0 and 3.5 ns and leads of ±1, ±25, ±100 and ±390 ps. Step 4: code_errors in the supply bench at tt and both extreme corners, and the fault latch_ungated, which must fail code_errors.
+   * - R2. At one conversion per 6.25 ns no single readout window exists
+     - serious
+     - When locked, the slow line is 16 t_s = T_CLK + t_f = 6640.6 ps long, so the last arbiter of one conversion settles while the first arbiter of the next can already change. With ΔT = 15.5 LSB followed by 0.5 LSB, the common window is at most 24.4 ps, less the settling time of an arbiter 12 ps from its edge.
+     - The word is read in two ranks from DLL phases that track the lock. Q[7:0] is captured 13 fast stages after STOP and retimed to the second capture, and Q[15:8] is captured 21 fast stages after STOP.
+     - Step 4: code_errors in the supply bench, which runs the worst pairs back to back and reads the word in two ranks.
+   * - R3. An unbuffered arbiter input makes the next stage's delay depend on the decision
+     - serious
+     - A NAND2 input on a tap node draws a different charge when its output falls. In two probes the next tap moved by 3.0 ps at a 1 LSB lead and 13.7 ps at 16 LSB, and by 1.8 to 11 ps over four device sizes. Near edge k this shift adds to the real LSB and passes the +15% row at 4.3 ps, yet method A and the replica lock cannot see it.
+     - Each tap drives its arbiter through a tap_buffer of two inverters, identical on both lines, and the replica carries the same buffer. With the buffer the next tap stayed within 0.02 ps over the whole sweep. The tap_buffer cell and the replica's buffer load on every tap exist from step 1.
+     - Step 3: the tap-loading sweep. Step 4: kick_ps in the edges bench (at most 0.5 ps), method A against method B within 3 ps at edges 0, 7 and 15, and the fault taps_unbuffered, which must fail the kick row.
+   * - R4. Input dummies on their own row's control shift every edge by one LSB
+     - serious
+     - With each input dummy on its own line's control, the slow dummy delays START by 415.0 ps and the fast dummy delays STOP by 390.6 ps, so the lead at stage 0 is ΔT − 24.4 ps. Edge k moves to (k + 2) LSB, code 0 becomes two LSB wide and code 15 needs ΔT ≥ 16 LSB. LSB, DNL and end-point INL all hide this shift.
+     - Both input dummies take VCF, and method A counts from the pins.
+     - Step 4: code0_width_lsb (1 ± 0.5 LSB) and carry_edge_lsb (16 ± 0.5 LSB) in the edges bench, measured from the pins by method B.
+   * - R5. A PTAT start current on res_xhigh_po starts the DLL outside its capture range
+     - serious
+     - With tc1 = −1.47e-3 − 5e-7 · rs (about −2.5e-3/K), a ΔV_BE/R start current is 0.57 of typical at −40 °C with high resistors and 1.6 at 85 °C with low ones. The fast line then starts at 1.76 and 0.62 T_CLK, outside both a nearest-edge window (0.5 to 1.5 T_CLK) and a PFD window (1 to 2 T_CLK). A lock at 2 T_CLK doubles the LSB.
+     - The start current is a weighted sum of ΔV_BE/R and V_BE/R currents, held so that 16 t_f at VCF0 lies between 0.7 and 1.4 T_CLK at every corner. A lock check on fast tap 8 forces VCF back to VCF0.
+     - Step 5: the bandgap's start_ratio row (0.7 to 1.4 at every corner, resistor corners included). Step 6: the dual DLL schematic run from power-up at ss cold with high resistors, ff hot with low resistors, and tt.
+   * - R6. CI does not fit 60 minutes on two cores
+     - serious
+     - Every corner and each of the 40 mismatch samples is its own ngspice run with a 9 s model load. At 2.25 minutes or more per transfer run, transfer alone needs at least 112 core-minutes, without extraction, DRC, LVS or the planted faults.
+     - Mismatch samples use their own bench, transfer_mc, which starts from the tt lock voltages and takes at most two secant steps. Both replicas share one transient per step, and every bench uses the largest time step that passes the halving test. Deck run times are measured on the extracted cells and kept in the budget table. The target is 100 core-minutes.
+     - Each step: a timed run of CI on two cores (taskset). Step 1: the recorded single-core run time of the replica deck. Step 4: transfer_mc and its run time.
+   * - R7. The lock search has no range limit and no failing outcome
+     - moderate
+     - At ss, 1.7 V and −40 °C the VP branch leaves saturation above VCF ≈ 1.08 V, and a secant step on the flattened curve can go past VDD, where an ideal source still applies it. A search that stops 40 ps short gives LSB = 21.9 ps, which passes the ±15% row with DNL and INL unchanged.
+     - The search stays inside the charge pump's output range and prints both residuals and both control voltages. Locked rows hold both residuals within 0.5 ps, and a search that runs out of steps or range leaves a failing figure.
+     - Step 1: the replica bench, whose secant search on VC is limited to 0.3 V to VDD − 0.3 V, and the rows target_replica_*, which hold the residuals within 0.5 ps and the voltages inside that range. Step 4: the lock_fast and lock_slow rows, and the fault lock_one_step, which must fail lock_slow.
+   * - R8. The supply-current hand check used power instead of current
+     - moderate
+     - C · V² · f is a power. For 2.16 pF at 160 MHz and 1.8 V it gives 1.12 where the current is 0.62 mA, so a bench that counts the current twice would agree with it within 11%.
+     - The hand figure is f · VDD times the switched capacitance, plus the bias-branch currents.
+     - Step 4: idd_ma from the supply bench against that hand figure within 25% at tt.
+   * - R9. Two followers per stage already exceed the stage-delay share at 10 mV
+     - moderate
+     - A rising edge passes two follower thresholds in each stage, so 10 mV of threshold mismatch at 4.5 mV/ps costs 3.1 ps before the starving devices are counted. The INL row still passes (98.2% modelled yield), but the 3 ps share is missed.
+     - The share is split as 2.4 ps for the followers and 0.6 ps for each starving device. Followers are at least 1 × 0.5 µm, sized from the kit's matching constants by the delay-cell sizing equations in lilmatch.sizing from step 1.
+     - Steps 3 and 4: stage_sigma_ps from transfer_mc, with its mean held at 3 ps or less by a project row.

@@ -1,0 +1,3 @@
+"""lilmatch: matched layout primitives for SKY130 1.8 V devices."""
+
+__version__ = "0.1.0"

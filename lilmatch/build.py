@@ -1,0 +1,73 @@
+"""Build every cell: schematic, layout, expectations and rule report."""
+
+import argparse
+import json
+import sys
+from pathlib import Path
+
+from lilmatch import netlist
+from lilmatch.cells import arbiter, delay_cell, line_bias, tap_buffer, vdl_fine
+from lilmatch.layout import RowBuilder, expectations
+
+LAID_OUT = {
+    "delay_cell": delay_cell,
+    "line_bias": line_bias,
+    "tap_buffer": tap_buffer,
+    "arbiter": arbiter,
+}
+SCHEMATIC_ONLY = {"vdl_fine": vdl_fine}
+
+
+def build_cell(name, module, out):
+    circuit = module.circuit()
+    netlist.write(circuit, out / "spice" / f"{name}.spice")
+    n_row, p_row = module.floorplan(circuit)
+    cell = RowBuilder(name, circuit, n_row, p_row, out / "devices").build()
+    cell.write(out / "gds" / f"{name}.gds")
+    expect = expectations(cell, getattr(module, "PAIRS", ()))
+    (out / "expect" / f"{name}.json").write_text(json.dumps(expect, indent=1) + "\n")
+    return cell
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--out", default="build", help="build folder")
+    parser.add_argument("cells", nargs="*", help="cells to build (default: all)")
+    args = parser.parse_args(argv)
+    out = Path(args.out)
+    for folder in ("spice", "gds", "expect", "reports"):
+        (out / folder).mkdir(parents=True, exist_ok=True)
+    names = args.cells or list(LAID_OUT) + list(SCHEMATIC_ONLY)
+    unknown = [name for name in names if name not in LAID_OUT and name not in SCHEMATIC_ONLY]
+    if unknown:
+        print(f"build: unknown cells {unknown}", file=sys.stderr)
+        return 2
+
+    # Write schematics and layouts
+    for name in names:
+        if name in SCHEMATIC_ONLY:
+            print(f"build: {name} schematic", flush=True)
+            netlist.write(SCHEMATIC_ONLY[name].circuit(), out / "spice" / f"{name}.spice")
+            continue
+        print(f"build: {name} schematic, layout", flush=True)
+        build_cell(name, LAID_OUT[name], out)
+
+    # Check each layout against its expectations
+    from lilmatch import check
+    failed = []
+    for name in names:
+        if name not in LAID_OUT:
+            continue
+        report = check.check_cell(out / "gds" / f"{name}.gds", check.load_expectations(out / "expect" / f"{name}.json"))
+        report.write(out / "reports" / f"{name}.rules.txt")
+        print(f"build: {name} rule report {'PASS' if report.ok else 'FAIL'}", flush=True)
+        if not report.ok:
+            failed.append(name)
+    if failed:
+        print(f"build: rule report fails for {', '.join(failed)}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,60 @@
+# lilmatch
+
+lilmatch is a Python library of matched layout primitives for the SKY130 1.8 V devices, and of the blocks that are built from them. Its first block is the vernier (VDL) fine stage of a two-level time-to-digital converter, after "A High-Precision Time-To-Digital Converter Using A Two-Level Conversion Scheme" (Hwang, Chen and Tsao), sections II and III. Two lines of 16 current-starved delay stages, locked to 390.6 ps and 415.0 ps per stage, resolve one 24.4 ps LSB per stage, and 16 arbiters read where the START edge overtakes the STOP edge.
+
+## Setting up
+
+You need these tools on PATH, and the sky130A kit under `$PDK_ROOT` (default `/opt/pdk`):
+
+| Tool | Used for |
+|---|---|
+| magic | the kit's device generators, and extraction inside signoff |
+| netgen | LVS inside signoff |
+| ngspice | every bench |
+| klayout | placement, routing and the layout check (Python module `klayout.db`) |
+| signoff | the project's sign-off; only a last line of `SIGNOFF PASS` is signed off |
+| Python 3.11 | the package, with numpy, scipy, klayout and pytest from PyPI |
+
+Two commands do all the set-up and every check on a fresh machine:
+
+```
+make          # installs the package, builds every layout, netlist and report into build/
+make check    # runs the tests and every signoff run
+```
+
+`make` installs lilmatch in editable mode with its test extra, then runs `python3 -m lilmatch.build`. CI runs `.ci/run`, which checks the tools, calls `make check` and prints the open items in `signoff/pending`.
+
+## What is built
+
+| Cell | Ports | Contents |
+|---|---|---|
+| delay_cell | IN OUT VC VP VDD VSS | two current-starved inverters, both edges starved |
+| line_bias | VC VP VDD VSS | the branch that makes VP from VC at the head of a line |
+| tap_buffer | IN OUT VDD VSS | two inverters, the only load a tap sees |
+| arbiter | A B Q VDD VSS | two tap_buffers, a NAND2 mutex, a metastability filter and a gated SR latch |
+| vdl_fine | START STOP VCS VCF Q[15:0] VDD VSS | schematic only in this release |
+
+For each laid-out cell, `build/` holds:
+
+| Path | View |
+|---|---|
+| build/spice/CELL.spice | schematic, written by `lilmatch.netlist` from the cell's intent, never from its layout |
+| build/gds/CELL.gds | layout: kit devices from Magic's generators, placed and routed in klayout.db |
+| build/expect/CELL.json | what the layout check must find: ports, devices in their rings, matched pairs |
+| build/reports/CELL.rules.txt | rule report of lilmatch's own layout check, read from the built GDS |
+
+The delay cell is sized in code by `lilmatch.sizing.size_delay_cell()` from the two target delays and the mismatch split (2.4 ps for the two followers an edge passes, 0.6 ps for each starving device). The equations are given in the module. The arbiter takes a grant into its latch only while both buffered requests are high, so the mutex hand-over when the leading pulse falls first is ignored.
+
+## Layout style
+
+Every device is drawn by the kit's generator with its own guard ring. n devices sit in one row with their ring contacts on the VSS rail below, and p devices in a second row under one n-well with their ring contacts on the VDD rail above. Nets are routed in the channel between the rows: met2 stubs run vertically from the device terminals and met1 tracks run horizontally, one track per net, in an order that keeps an up stub from meeting a down stub of another net. Rail-tied sources run straight into the rails in met1.
+
+## Sign-off
+
+`signoff run signoff/vdl_fine.toml` judges DRC, LVS and PEX of the four cells and every row of the specification. The locked specification lives in `signoff/*.limits.toml` and is copied from the shared lock with `rsync -rl --exclude pending ../shared/lock/ .` whenever it changes. The project's own rows are named `target_*`. Everything not met or not built yet is listed in `signoff/pending`, which CI prints. A row under which nothing fails is removed from that list, which is why the fine stage's LEF and fault rows are not listed while the fine stage has no layout. The planted faults stay open as the project's `lilmatch:fault:*` rows.
+
+The replica bench (`benches/replica.sp`) builds a 16-stage line of extracted delay cells with a tap_buffer on every tap and a line_bias at its head, for both lines in one transient, and locks them by a secant search on VCF and VCS to 6.2500 ns and 6.6406 ns inside 0.3 V to VDD − 0.3 V.
+
+## Tests
+
+`python3 -m pytest -v tests` runs the unit tests: the Tcl and SPICE writers, device generation at two sizes, illegal sizes and kit names, the layout check against cases just past each limit, the sizing equations against a simulated stage delay, and the lock search's failing outcome.
