@@ -17,6 +17,7 @@ RING_CONTACT_PITCH_UM = 0.34              # licon pitch on the tap ring from the
 RING_CONTACT_TOLERANCE_UM = GRID_UM       # one grid step of slack on that pitch
 RING_CONTACT_PITCH_MAX = RING_CONTACT_PITCH_UM + RING_CONTACT_TOLERANCE_UM
 RING_BAND_UM = 0.5                        # a ring's contacts lie within this distance outside its hole
+RING_END_MAX_UM = 0.7                     # ring hole corner to the nearest contact centre on each side
 SLACK = 1e-6                              # float slack on comparisons (um)
 
 # Port label layers: label purpose and the drawn metal it must lie on
@@ -319,6 +320,15 @@ def rule_rings(report, flat, expect, owned):
         gap, side = max(gaps, key=lambda item: item[0], default=(0.0, "any"))
         report.add("ring.contacts", name, gap, limit, gap <= RING_CONTACT_PITCH_MAX + SLACK,
                    f"{len(near)} contacts; widest gap on the {side} side")
+
+        # Bare ends: from each hole corner to the first contact along the side
+        spans = {"left": (h.bottom, h.top), "right": (h.bottom, h.top),
+                 "bottom": (h.left, h.right), "top": (h.left, h.right)}
+        ends = [(flat.um(max(min(along) - spans[side][0], spans[side][1] - max(along))), side)
+                for side, along in sides.items()]
+        end, side = max(ends, key=lambda item: item[0])
+        report.add("ring.ends", name, end, f"<= {_fmt(RING_END_MAX_UM)}", end <= RING_END_MAX_UM + SLACK,
+                   f"longest bare end on the {side} side")
 
 
 def _centroid(gates):

@@ -72,8 +72,10 @@ class Synth:
             self.rect(cell, "tap", -h, ry - h, rx + h, ry + h)
         for side, length, at in (("bottom", rx, lambda t: (t, 0)), ("top", rx, lambda t: (t, ry)),
                                  ("left", ry, lambda t: (0, t)), ("right", ry, lambda t: (rx, t))):
-            index, t = 0, 0.5
-            while t <= length - 0.5 + 1e-9:
+            # Centre the contacts on the side, as the generator does
+            count = int((length - 1.0) / pitch + 1e-9) + 1
+            index, t = 0, round((length - (count - 1) * pitch) / 2 / 0.005) * 0.005
+            while index < count:
                 x, y = at(round(t, 4))
                 in_gap = side == "top" and ring_gap and abs(x - rx / 2) < ring_gap / 2 + LICON / 2
                 if (side, index) not in skip and not in_gap:
@@ -447,3 +449,26 @@ def test_real_tap_buffer_passes(tmp_path):
     assert report.ok, report.text()
     assert rows(report, "device.count")[0].value == 4
     assert all(r.value == pytest.approx(PITCH) for r in rows(report, "ring.contacts"))
+
+
+# Bare ring ends
+
+def test_ring_ends_pass_on_a_full_ring(tmp_path):
+    report = basic().check(tmp_path)
+    assert all(r.status == "PASS" for r in rows(report, "ring.ends"))
+
+
+@pytest.mark.parametrize("side", ["left", "right", "bottom", "top"])
+@pytest.mark.parametrize("end", ["first", "last"])
+def test_ring_end_contact_missing_fails(tmp_path, side, end):
+    ring = Synth().device("M1", 0.0, 0.0)["ring"]
+    length = (ring[2] - ring[0]) if side in ("bottom", "top") else (ring[3] - ring[1])
+    count = int((length - 1.0) / PITCH + 1e-9) + 1
+    skip = {(side, 0 if end == "first" else count - 1)}
+    synth = Synth()
+    synth.device("M1", 0.0, 0.0, skip=skip)
+    synth.port("A", -2.0, -2.0)
+    report = synth.check(tmp_path)
+    row = rows(report, "ring.ends")[0]
+    log(f"{end} contact missing on the {side} side: bare end {row.value}")
+    assert row.status == "FAIL" and side in row.note

@@ -1,0 +1,66 @@
+"""Row placement and channel routing."""
+
+import pytest
+
+from conftest import log
+from lilmatch.cells import tap_buffer
+from lilmatch.layout import LayoutError, RowBuilder, Terminal
+
+
+def builder(n_row, p_row, cache):
+    return RowBuilder("tap_buffer", tap_buffer.circuit(), n_row, p_row, cache)
+
+
+def test_floorplan_must_place_every_device_once(device_cache):
+    with pytest.raises(LayoutError, match="missing"):
+        builder(["MN1"], ["MP1", "MP2"], device_cache)
+    with pytest.raises(LayoutError, match="once"):
+        builder(["MN1", "MN2", "MN2"], ["MP1", "MP2"], device_cache)
+
+
+def test_floorplan_rows_keep_their_polarity(device_cache):
+    with pytest.raises(LayoutError, match="not an n device"):
+        builder(["MN1", "MP2"], ["MP1", "MN2"], device_cache)
+
+
+def test_floorplan_unknown_device(device_cache):
+    with pytest.raises(LayoutError, match="unknown devices"):
+        builder(["MN1", "MN2", "MN9"], ["MP1", "MP2"], device_cache)
+
+
+def test_tracks_put_up_stubs_below_down_stubs(device_cache):
+    route = builder(["MN1", "MN2"], ["MP1", "MP2"], device_cache)
+    up = [Terminal("A", 0.0, 0.0, "n"), Terminal("B", 5.0, 0.0, "n")]
+    down = [Terminal("B", 0.1, 9.0, "p"), Terminal("A", 9.0, 9.0, "p")]
+    order = route._track_order(up, down)
+    log(f"track order bottom to top: {order}")
+    assert order.index("A") < order.index("B")
+
+    # Swap the columns: now B must sit below A
+    up = [Terminal("B", 0.0, 0.0, "n"), Terminal("A", 5.0, 0.0, "n")]
+    down = [Terminal("A", 0.1, 9.0, "p"), Terminal("B", 9.0, 9.0, "p")]
+    order = route._track_order(up, down)
+    assert order.index("B") < order.index("A")
+
+
+def test_tracks_refuse_a_cycle(device_cache):
+    route = builder(["MN1", "MN2"], ["MP1", "MP2"], device_cache)
+    up = [Terminal("A", 0.0, 0.0, "n"), Terminal("B", 5.0, 0.0, "n")]
+    down = [Terminal("B", 0.1, 9.0, "p"), Terminal("A", 5.1, 9.0, "p")]
+    assert route._track_order(up, down) is None
+
+
+def test_columns_apart_need_no_order(device_cache):
+    route = builder(["MN1", "MN2"], ["MP1", "MP2"], device_cache)
+    up = [Terminal("A", 0.0, 0.0, "n")]
+    down = [Terminal("B", 0.41, 9.0, "p")]
+    assert sorted(route._track_order(up, down)) == ["A", "B"]
+    down = [Terminal("B", 0.39, 9.0, "p")]
+    assert route._track_order(up, down) == ["A", "B"]
+
+
+def test_built_cell_labels_every_port(device_cache):
+    built = builder(["MN1", "MN2"], ["MP1", "MP2"], device_cache).build()
+    log(f"ports {built.ports}")
+    assert set(built.ports) == {"IN", "OUT", "VDD", "VSS"}
+    assert built.ports["VSS"][1] == 0.0 and built.ports["VDD"][1] > built.tracks["IN"]
