@@ -1,13 +1,15 @@
 Replica lines of the VDL fine stage, locked by a secant search on VCF and VCS
 
 * Includes
-* Models, temperature and the cells are supplied by signoff
+* Leave out the models, temperature and cells, which signoff supplies
 
 * Options
-.option method=trap
+* Tighten reltol, because at the default the line delay wandered by up to 0.8 ps
+* between maximum steps of 2.5 and 0.6 ps
+.option reltol=1e-4
 
 * Parameters
-* Start values are the sizing's predicted vc_fast and vc_slow at tt
+* Start from the sizing's predicted vc_fast and vc_slow at tt
 .param vdd=1.8
 .param vcf=0.835 vcs=0.825
 
@@ -57,6 +59,7 @@ xbf14 tf14 bf14 vdd vss tap_buffer
 xbf15 tf15 bf15 vdd vss tap_buffer
 
 * Slow line on VCS
+* Bias the input dummy from VCS as in the slow DLL, although the fine stage biases it from VCF
 xsbias vcs vps vdd vss line_bias
 xsin edge s_in vcs vps vdd vss delay_cell
 xs0 s_in ts0 vcs vps vdd vss delay_cell
@@ -98,7 +101,7 @@ xbs15 ts15 bs15 vdd vss tap_buffer
 set num_threads=1
 save f_in tf15 s_in ts15 vdd vcf vcs
 
-* Set the lock targets and the search limits (index 0 fast, 1 slow)
+* Set the targets and the search limits (index 0 fast, 1 slow)
 setplot const
 let target = vector(2)
 let target[0] = 6.25e-9
@@ -107,17 +110,33 @@ let tolerance = 0.5e-12
 let max_steps = 10
 let margin = 0.3
 let window = 9.5e-9
+* Halving a 4 ps maximum step at tt moved the line delay by 0.08 ps on the schematic
+* cells (VC 0.7 to 1.5 V) and 0.06 ps on the extracted ones (VC 1.5 V), where
+* halving 5 ps moved the schematic line by 0.11 ps
+let time_step = 4e-12
 let line = vector(2)
 let x = vector(2)
 let locked = vector(2)
 let step = 0
 
+* Read the supply for the crossing levels and the top of the range
+op
+set run = $curplot
+setplot const
+let supply = {$run}.vdd
+destroy $run
+let vhalf = supply / 2
+let vdone = supply * 0.9
+let low = margin
+let high = supply - margin
+
 while step lt max_steps
   let step = step + 1
 
-  * Run both replicas at the present control voltages
-  tran 10p 9.5n 0 2p
-  let vhalf = v(vdd)[0] / 2
+  * Run both replicas at the present control voltages, and stop once both edges are out
+  stop when v(tf15) > $&vdone when v(ts15) > $&vdone
+  tran 10p $&window 0 $&time_step
+  delete all
   let tline_fast = 0
   let tline_slow = 0
   meas tran tline_fast trig v(f_in) val=$&vhalf rise=1 targ v(tf15) val=$&vhalf rise=1
@@ -128,19 +147,18 @@ while step lt max_steps
   let line[1] = {$run}.tline_slow
   let x[0] = {$run}.vcf[0]
   let x[1] = {$run}.vcs[0]
-  let supply = {$run}.vdd[0]
   destroy $run
 
-  * Take the residuals, counting a line whose edge missed the window as too slow
+  * Take the residuals; a line whose edge missed the window counts as one window long
   let reached = line gt 0
-  let residual = reached * (line - target) + (1 - reached) * (window - target)
-  let low = margin
-  let high = supply - margin
+  let line = reached * line + (1 - reached) * window
+  let residual = line - target
   if step eq 1
     let below = x * 0 + low
     let above = x * 0 + high
+    let above_measured = x * 0
     let x_prev = x
-    let residual_prev = residual
+    let speed_prev = x * 0
     let reached_prev = reached * 0
   end
   let locked = reached * (abs(residual) le tolerance)
@@ -148,7 +166,10 @@ while step lt max_steps
   let vcs_now = x[1]
   let fast_ps = residual[0] * 1e12
   let slow_ps = residual[1] * 1e12
-  echo "lock step $&step: VCF $&vcf_now V, VCS $&vcs_now V, residuals $&fast_ps ps fast, $&slow_ps ps slow"
+  echo "lock step $&step: VCF $&vcf_now V, VCS $&vcs_now V, residual $&fast_ps ps fast, $&slow_ps ps slow"
+  if (reached[0] * reached[1]) eq 0
+    echo "lock step $&step: an edge missed the window, and its line counts as one window long"
+  end
   if (locked[0] + locked[1]) eq 2
     break
   end
@@ -157,17 +178,22 @@ while step lt max_steps
   end
 
   * Narrow the bracket, since a slow line needs more VC and a fast one less
-  let too_slow = (1 - reached) + reached * (residual gt 0)
+  let too_slow = residual gt 0
   let below = too_slow * x + (1 - too_slow) * below
   let above = too_slow * above + (1 - too_slow) * x
+  let above_measured = too_slow * above_measured + (1 - too_slow)
 
-  * Take a secant step, or a square-law step from a single point
-  let usable = reached * reached_prev * (abs(residual - residual_prev) gt 1e-15)
+  * Take a secant step on the speed error, which the square law makes about linear in VC
+  * With one usable point, assume a 0.45 V threshold
+  * Send a line that missed the window to the top of the range, or halfway to a measured fast point
+  let speed = sqrt(target / line) - 1
+  let usable = reached * reached_prev * (abs(x - x_prev) gt 1e-7) * (abs(speed - speed_prev) gt 1e-9)
   let run_part = usable * (x - x_prev) + (1 - usable)
-  let rise_part = usable * (residual - residual_prev) + (1 - usable)
-  let secant = x - residual * run_part / rise_part
-  let square_law = 0.45 + (x - 0.45) * sqrt(reached * line / target + (1 - reached))
-  let guess = usable * secant + (1 - usable) * (reached * square_law + (1 - reached) * (x + above) / 2)
+  let rise_part = usable * (speed - speed_prev) + (1 - usable)
+  let secant = x - speed * run_part / rise_part
+  let square_law = 0.45 + (x - 0.45) / (1 + speed)
+  let missed = above_measured * (x + above) / 2 + (1 - above_measured) * above
+  let guess = usable * secant + (1 - usable) * (reached * square_law + (1 - reached) * missed)
 
   * Clamp into the range, and bisect where the guess leaves the bracket
   let inside = (guess ge low) * (guess le high)
@@ -175,11 +201,16 @@ while step lt max_steps
   let outside = (guess lt below) + (guess gt above)
   let guess = outside * (below + above) / 2 + (1 - outside) * guess
 
-  * Hold a locked line where it is
-  let x_prev = x
-  let residual_prev = residual
-  let reached_prev = reached
+  * Hold a locked line, and stop when no line can move
   let next = locked * x + (1 - locked) * guess
+  let moving = abs(next - x) gt 1e-6
+  if (moving[0] + moving[1]) eq 0
+    echo "lock search: no line can move any further"
+    break
+  end
+  let x_prev = x
+  let speed_prev = speed
+  let reached_prev = reached
   let vcf_next = next[0]
   let vcs_next = next[1]
   alterparam vcf = $&vcf_next
@@ -192,11 +223,13 @@ let fast_residual_ps = residual[0] * 1e12
 let slow_residual_ps = residual[1] * 1e12
 let vcf_v = x[0]
 let vcs_v = x[1]
-let vcf_headroom_v = high - x[0]
-let vcs_headroom_v = high - x[1]
-let fast_stage_ps = reached[0] * line[0] / 16 * 1e12
-let slow_stage_ps = reached[1] * line[1] / 16 * 1e12
+* Round the headroom to 1 uV, so that a search clamped at the top of the range reads 0
+let vcf_headroom_v = floor((high - x[0]) * 1e6 + 0.5) / 1e6
+let vcs_headroom_v = floor((high - x[1]) * 1e6 + 0.5) / 1e6
+let steps = step
+let fast_stage_ps = line[0] / 16 * 1e12
+let slow_stage_ps = line[1] / 16 * 1e12
 print fast_residual_ps slow_residual_ps vcf_v vcs_v vcf_headroom_v vcs_headroom_v
-print step fast_stage_ps slow_stage_ps
+print steps fast_stage_ps slow_stage_ps
 .endc
 .end

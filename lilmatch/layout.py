@@ -385,6 +385,14 @@ class RowBuilder:
             x2 = max(max(xs) + PAD / 2, x1 + 0.5)
             self.rect("met1", x1, y - half, x2, y + half)
 
+            # Bridge stubs of one net that meet the track too close to keep apart
+            reach = STUB_WIDTH + kitfacts.RULES["met2.space"]
+            end = kitfacts.RULES["via1.size"] / 2 + kitfacts.RULES["via1.met2_enc_end"]
+            ordered = sorted(xs)
+            for left_x, right_x in zip(ordered, ordered[1:]):
+                if 0 < right_x - left_x < reach:
+                    self.rect("met2", left_x - STUB_WIDTH / 2, y - end, right_x + STUB_WIDTH / 2, y + end)
+
     def _draw_nwell(self, p_places):
         if not p_places:
             return

@@ -7,23 +7,37 @@ from scipy.optimize import brentq
 
 from lilmatch.kit import snap
 
-# Long-channel fits of the kit's models at tt, 27 C (ngspice, VDS = 0.9 V, VGS 1.0 to 1.4 V)
+# Long-channel fits of the kit's models at tt, 27 C (ngspice, VDS = 0.9 V, VGS 1.0 to 1.4 V, L = 4 um)
 VT_N = 0.48              # V
 VT_P = 1.02              # V, magnitude
 KP_N = 188e-6            # A/V^2, mu Cox
 KP_P = 63e-6             # A/V^2
 COX = 8.3e-15            # F/um^2, 4.15 nm oxide
 C_JUNCTION = 1.0e-15     # F per um of device width, drain area and sidewall together
-C_WIRE = 2.0e-15         # F per node
+C_WIRE = 10.0e-15        # F per node, from the extracted cells of the first layout
 
 # Matching constants of the kit (mV um)
 AVT_N = 3.4
 AVT_P = 5.9
 
-FOLLOWER_L = 0.5         # um, the shortest length the matching budget allows
-FOLLOWER_W_MIN = 1.0     # um
-STARVE_OVERDRIVE = 0.35  # V, puts VC near mid-range at tt and keeps VP off the rail at ss cold
-FINGER_W_MAX = 8.0       # um, longest finger drawn
+# Followers run at the shortest length. A pfet_01v8 at 0.5 um has a threshold near 1.0 V
+# against 0.7 V at 0.15 um, and then cannot pass the starving current at 1.7 V.
+FOLLOWER_L = 0.15        # um
+FOLLOWER_AREA_MIN = 0.5  # um^2, the gate area of a 1 x 0.5 um device, kept as each follower's floor
+FOLLOWER_P_TO_N = 2.0    # p follower area over n follower area
+
+# A node swings until the next follower trips: about 0.8 V down to a short p follower's
+# threshold, 0.5 V up to an n follower's, so 0.65 V on average rather than VDD/2
+TRIP_SWING = 0.65        # V
+
+# Starving devices: overdrive at the fast target, tt
+STARVE_OVERDRIVE_N = 0.5  # V, puts VCF near 1.0 V and leaves 0.4 V to the top of the range at ss cold
+STARVE_OVERDRIVE_P = 0.55 # V
+FINGER_W_MAX = 8.0        # um, longest finger drawn
+
+# Tap-buffer input the cell sees on its output, and copies on its internal node
+LOAD_N = (2.0, 0.15)
+LOAD_P = (4.0, 0.15)
 
 
 @dataclass(frozen=True)
@@ -35,52 +49,61 @@ class Targets:
     vdd: float = 1.8
     sigma_followers: float = 2.4e-12
     sigma_starve: float = 0.6e-12
-    load_gate_area: float = 1.5   # um^2 of tap-buffer gate on the cell's output
+
+    def check(self):
+        for name in ("fast", "slow", "vdd", "sigma_followers", "sigma_starve"):
+            value = getattr(self, name)
+            if not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+                raise ValueError(f"targets: {name} must be a positive number, got {value!r}")
+        if self.slow <= self.fast:
+            raise ValueError("targets: the slow stage delay must exceed the fast one")
+        return self
 
 
 @dataclass
 class DelayCellSizes:
     """Sizes (um) of one delay cell and the figures the equations predict."""
 
-    follower_n: tuple
+    follower_n: tuple        # (width, length)
     follower_p: tuple
     starve_n: tuple          # (finger width, length, fingers)
     starve_p: tuple
-    c_mid: float             # F, internal node
-    c_out: float             # F, output node with the tap load
+    load_n: tuple
+    load_p: tuple
+    c_node: float            # F, each of the two nodes
     current_fast: float      # A, starving current at the fast target
     current_slow: float
     vc_fast: float           # V, predicted control voltage at the fast target
     vc_slow: float
     sigma_followers: float   # s, predicted
-    sigma_starve: float      # s, predicted, for one starving device
+    sigma_starve: float      # s, predicted, for the worse starving device
     notes: list = field(default_factory=list)
 
-    def stage_delay(self, vc: float) -> float:
-        """Predicted stage delay (s) at control voltage VC, square law."""
+    def stage_delay(self, vc: float, vdd: float = 1.8) -> float:
+        """Predicted stage delay (s) at control voltage VC, square law on the n starving device."""
         width, length, fingers = self.starve_n
         overdrive = vc - VT_N
         if overdrive <= 0:
             return math.inf
         current = 0.5 * KP_N * (width * fingers / length) * overdrive ** 2
-        return (self.c_mid + self.c_out) * VDD_NOMINAL / (2 * current)
-
-
-VDD_NOMINAL = 1.8
+        return 2 * self.c_node * TRIP_SWING / current
 
 
 def _round_up(value: float) -> float:
     return snap(math.ceil(value / 0.05 - 1e-9) * 0.05)
 
 
-def node_capacitance(wn, ln, wp, lp):
-    """Follower gates, the driving drains and a fixed wire share (F)."""
-    return COX * (wn * ln + wp * lp) + C_JUNCTION * (wn + wp) + C_WIRE
+def node_capacitance(follower_n, follower_p, load_n=LOAD_N, load_p=LOAD_P):
+    """Next followers, a tap load, the driving drains and the wire (F)."""
+    gates = follower_n[0] * follower_n[1] + follower_p[0] * follower_p[1]
+    load = load_n[0] * load_n[1] + load_p[0] * load_p[1]
+    return COX * (gates + load) + C_JUNCTION * (follower_n[0] + follower_p[0]) + C_WIRE
 
 
-def follower_sigma(wn, ln, wp, lp, slew):
+def follower_sigma(follower_n, follower_p, slew):
     """Stage delay sigma from the two follower thresholds an edge passes (s); slew in V/s."""
-    sigma_vt = math.hypot(AVT_N / math.sqrt(wn * ln), AVT_P / math.sqrt(wp * lp)) * 1e-3
+    sigma_vt = math.hypot(AVT_N / math.sqrt(follower_n[0] * follower_n[1]),
+                          AVT_P / math.sqrt(follower_p[0] * follower_p[1])) * 1e-3
     return sigma_vt / slew
 
 
@@ -90,56 +113,60 @@ def starve_sigma(half_delay, overdrive, avt, area):
     return half_delay * sigma_current
 
 
+def _starve(current, kp, overdrive, avt, half_delay, budget):
+    """Finger width, length and fingers: aspect from the current, area from the matching share."""
+    aspect = 2 * current / (kp * overdrive ** 2)
+    area = (half_delay * (2 / overdrive) * avt * 1e-3 / budget) ** 2
+    length = _round_up(math.sqrt(area / aspect))
+    total_w = _round_up(max(aspect * length, area / length))
+    fingers = max(1, math.ceil(total_w / FINGER_W_MAX - 1e-9))
+    return (_round_up(total_w / fingers), length, fingers)
+
+
 def size_delay_cell(targets: Targets = Targets()) -> DelayCellSizes:
     """Size the followers for matching, then the starving devices for current and matching."""
+    targets.check()
     notes = []
 
-    # Followers: threshold mismatch over the slowest slew
+    # Followers: threshold mismatch over the slowest slew, above the area floor
     slew = targets.vdd / targets.slow
 
+    def widths(width):
+        return (width, FOLLOWER_L), (FOLLOWER_P_TO_N * width, FOLLOWER_L)
+
     def excess(width):
-        return follower_sigma(width, FOLLOWER_L, 2 * width, FOLLOWER_L, slew) - targets.sigma_followers
+        return follower_sigma(*widths(width), slew) - targets.sigma_followers
 
-    wn = FOLLOWER_W_MIN
-    if excess(wn) > 0:
-        wn = _round_up(brentq(excess, wn, 1000.0))
-    wp = 2 * wn
-    sigma_f = follower_sigma(wn, FOLLOWER_L, wp, FOLLOWER_L, slew)
+    width = _round_up(FOLLOWER_AREA_MIN / FOLLOWER_L)
+    if excess(width) > 0:
+        width = _round_up(brentq(excess, width, 1000.0))
+    follower_n, follower_p = widths(width)
+    follower_p = (_round_up(follower_p[0]), FOLLOWER_L)
+    sigma_f = follower_sigma(follower_n, follower_p, slew)
 
-    # Node capacitances and the starving currents at both targets
-    c_mid = node_capacitance(wn, FOLLOWER_L, wp, FOLLOWER_L)
-    c_out = c_mid + COX * targets.load_gate_area
-    current_fast = (c_mid + c_out) * targets.vdd / (2 * targets.fast)
-    current_slow = (c_mid + c_out) * targets.vdd / (2 * targets.slow)
-    current_mid = math.sqrt(current_fast * current_slow)
+    # Node capacitance and the starving currents at both targets
+    c_node = node_capacitance(follower_n, follower_p)
+    current_fast = 2 * c_node * TRIP_SWING / targets.fast
+    current_slow = 2 * c_node * TRIP_SWING / targets.slow
 
-    # Starving devices: aspect from the current, area from the matching share
+    # Starving devices: both carry the fast current at their overdrive
     half_delay = targets.slow / 2
-    gain = 2 / STARVE_OVERDRIVE
-    sizes = {}
-    for name, kp, avt in (("n", KP_N, AVT_N), ("p", KP_P, AVT_P)):
-        aspect = 2 * current_mid / (kp * STARVE_OVERDRIVE ** 2)
-        area = (half_delay * gain * avt * 1e-3 / targets.sigma_starve) ** 2
-        length = _round_up(math.sqrt(area / aspect))
-        total_w = _round_up(aspect * length)
-        fingers = max(1, math.ceil(total_w / FINGER_W_MAX))
-        finger_w = _round_up(total_w / fingers)
-        sizes[name] = (finger_w, length, fingers)
-    sigma_s = max(starve_sigma(half_delay, STARVE_OVERDRIVE, avt, w * l * nf)
-                  for (w, l, nf), avt in ((sizes["n"], AVT_N), (sizes["p"], AVT_P)))
+    starve_n = _starve(current_fast, KP_N, STARVE_OVERDRIVE_N, AVT_N, half_delay, targets.sigma_starve)
+    starve_p = _starve(current_fast, KP_P, STARVE_OVERDRIVE_P, AVT_P, half_delay, targets.sigma_starve)
+    sigma_s = max(starve_sigma(half_delay, overdrive, avt, w * l * nf)
+                  for (w, l, nf), avt, overdrive in ((starve_n, AVT_N, STARVE_OVERDRIVE_N),
+                                                     (starve_p, AVT_P, STARVE_OVERDRIVE_P)))
 
     # Control voltages the square law predicts
-    width, length, fingers = sizes["n"]
-    beta = KP_N * width * fingers / length
+    beta = KP_N * starve_n[0] * starve_n[2] / starve_n[1]
 
     def vc_for(current):
         return VT_N + math.sqrt(2 * current / beta)
 
-    notes.append(f"follower sigma {sigma_f * 1e12:.2f} ps, starving sigma {sigma_s * 1e12:.2f} ps each")
+    notes.append(f"follower sigma {sigma_f * 1e12:.2f} ps, starving sigma {sigma_s * 1e12:.2f} ps at most")
     return DelayCellSizes(
-        follower_n=(wn, FOLLOWER_L), follower_p=(wp, FOLLOWER_L),
-        starve_n=sizes["n"], starve_p=sizes["p"],
-        c_mid=c_mid, c_out=c_out,
+        follower_n=follower_n, follower_p=follower_p, starve_n=starve_n, starve_p=starve_p,
+        load_n=LOAD_N, load_p=LOAD_P, c_node=c_node,
         current_fast=current_fast, current_slow=current_slow,
         vc_fast=vc_for(current_fast), vc_slow=vc_for(current_slow),
         sigma_followers=sigma_f, sigma_starve=sigma_s, notes=notes)

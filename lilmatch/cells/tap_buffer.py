@@ -1,9 +1,10 @@
 """Tap buffer: two inverters between a delay-line tap and the arbiter."""
 
 from lilmatch.circuit import Circuit
+from lilmatch.sizing import LOAD_N, LOAD_P
 
-# Default sizes (um): the first inverter follows a slow tap, so its devices are matched ones
-SIZES = {"n1": (1.0, 0.5), "p1": (2.0, 0.5), "n2": (1.0, 0.15), "p2": (2.0, 0.15)}
+# The first inverter is the load the tap sees, so the delay cell copies it onto its internal node
+SIZES = {"n1": LOAD_N, "p1": LOAD_P, "n2": (1.0, 0.15), "p2": (2.0, 0.15)}
 
 
 def circuit(sizes=None) -> Circuit:
