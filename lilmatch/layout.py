@@ -356,7 +356,7 @@ class RowBuilder:
             self._stub(gx, yc - PAD / 2, yc + PAD / 2, tracks[p.device.g], up=(side == "n"))
 
     def _stub(self, x, pad_y1, pad_y2, track_y, up):
-        """Via1 on a met1 pad, then met2 to the track and via1 onto it."""
+        """Via1 on a met1 pad, then met2 to the track; the track pass places the via onto it."""
         half = STUB_WIDTH / 2
         self.rect("met1", x - half, pad_y1, x + half, pad_y2)
         yc = (pad_y1 + pad_y2) / 2
@@ -366,7 +366,6 @@ class RowBuilder:
             self.rect("met2", x - half, pad_y1, x + half, track_y + end)
         else:
             self.rect("met2", x - half, track_y - end, x + half, pad_y2)
-        self.via1(x, track_y)
 
     def _draw_tracks(self, terms, tracks, left, p_rail):
         half = TRACK_WIDTH / 2
@@ -379,7 +378,6 @@ class RowBuilder:
                 end = kitfacts.RULES["via1.size"] / 2 + kitfacts.RULES["via1.met2_enc_end"]
                 self.rect("met2", strap_x - STUB_WIDTH / 2, min(y, rail_y) - end,
                           strap_x + STUB_WIDTH / 2, max(y, rail_y) + end)
-                self.via1(strap_x, y)
                 self.via1(strap_x, rail_y)
             x1 = min(xs) - PAD / 2
             x2 = max(max(xs) + PAD / 2, x1 + 0.5)
@@ -388,10 +386,18 @@ class RowBuilder:
             # Bridge stubs of one net that meet the track too close to keep apart
             reach = STUB_WIDTH + kitfacts.RULES["met2.space"]
             end = kitfacts.RULES["via1.size"] / 2 + kitfacts.RULES["via1.met2_enc_end"]
-            ordered = sorted(xs)
+            ordered = sorted(set(xs))
             for left_x, right_x in zip(ordered, ordered[1:]):
-                if 0 < right_x - left_x < reach:
+                if right_x - left_x < reach:
                     self.rect("met2", left_x - STUB_WIDTH / 2, y - end, right_x + STUB_WIDTH / 2, y + end)
+
+            # Drop a via onto the track once for each cluster of close stubs
+            via_pitch = kitfacts.RULES["via1.size"] + kitfacts.RULES["via1.space"]
+            placed = []
+            for x in ordered:
+                if not placed or x - placed[-1] >= via_pitch:
+                    self.via1(x, y)
+                    placed.append(x)
 
     def _draw_nwell(self, p_places):
         if not p_places:

@@ -13,8 +13,11 @@ VT_P = 1.02              # V, magnitude
 KP_N = 188e-6            # A/V^2, mu Cox
 KP_P = 63e-6             # A/V^2
 COX = 8.3e-15            # F/um^2, 4.15 nm oxide
-C_JUNCTION = 1.0e-15     # F per um of device width, drain area and sidewall together
+C_JUNCTION = 0.5e-15     # F per um of device width, drain area and sidewall together
 C_WIRE = 10.0e-15        # F per node, from the extracted cells of the first layout
+
+# A follower's gate stays below threshold for most of the swing, where it shows about half of Cox W L
+GATE_CAP_FACTOR = 0.5
 
 # Matching constants of the kit (mV um)
 AVT_N = 3.4
@@ -97,7 +100,7 @@ def node_capacitance(follower_n, follower_p, load_n=LOAD_N, load_p=LOAD_P):
     """Next followers, a tap load, the driving drains and the wire (F)."""
     gates = follower_n[0] * follower_n[1] + follower_p[0] * follower_p[1]
     load = load_n[0] * load_n[1] + load_p[0] * load_p[1]
-    return COX * (gates + load) + C_JUNCTION * (follower_n[0] + follower_p[0]) + C_WIRE
+    return GATE_CAP_FACTOR * COX * (gates + load) + C_JUNCTION * (follower_n[0] + follower_p[0]) + C_WIRE
 
 
 def follower_sigma(follower_n, follower_p, slew):

@@ -21,9 +21,10 @@ TIME_STEP = "4p"
 
 def starving_sigmas(sizes, targets=Targets()):
     """Each starving device's share of the stage-delay sigma by its own equation (s)."""
-    return {name: sizing.starve_sigma(targets.slow / 2, sizing.STARVE_OVERDRIVE, avt, width * length * fingers)
-            for name, (width, length, fingers), avt in (("n", sizes.starve_n, sizing.AVT_N),
-                                                        ("p", sizes.starve_p, sizing.AVT_P))}
+    return {name: sizing.starve_sigma(targets.slow / 2, overdrive, avt, width * length * fingers)
+            for name, (width, length, fingers), avt, overdrive in (
+                ("n", sizes.starve_n, sizing.AVT_N, sizing.STARVE_OVERDRIVE_N),
+                ("p", sizes.starve_p, sizing.AVT_P, sizing.STARVE_OVERDRIVE_P))}
 
 
 def test_followers_meet_their_share_at_least_minimum_size():
@@ -31,8 +32,9 @@ def test_followers_meet_their_share_at_least_minimum_size():
     sizes = size_delay_cell(targets)
     log(f"followers n {sizes.follower_n}, p {sizes.follower_p}, sigma {sizes.sigma_followers * 1e12:.3f} ps")
     for width, length in (sizes.follower_n, sizes.follower_p):
-        assert width >= 1.0 and length >= 0.5
-    sigma = sizing.follower_sigma(*sizes.follower_n, *sizes.follower_p, targets.vdd / targets.slow)
+        assert width >= 1.0 and length == sizing.FOLLOWER_L
+        assert width * length >= sizing.FOLLOWER_AREA_MIN - 1e-9
+    sigma = sizing.follower_sigma(sizes.follower_n, sizes.follower_p, targets.vdd / targets.slow)
     assert sigma == pytest.approx(sizes.sigma_followers)
     assert sigma <= targets.sigma_followers
 
