@@ -106,7 +106,8 @@ setplot const
 let target = vector(2)
 let target[0] = 6.25e-9
 let target[1] = 6.640625e-9
-let tolerance = 0.5e-12
+* Lock to 0.1 ps, so the residual keeps margin to the 0.5 ps rows
+let tolerance = 0.1e-12
 let max_steps = 10
 let margin = 0.3
 let window = 9.5e-9

@@ -1,4 +1,4 @@
-"""Tests of the lock search in the replica bench."""
+"""Replica lock search tests."""
 
 import math
 import os

@@ -1,17 +1,18 @@
-"""Tests of the delay-cell sizing, and its second method: a simulated replica line at tt."""
+"""Delay-cell sizing tests."""
 
 import math
 import os
 import re
+import shutil
 import subprocess
 
 import pytest
 
-from conftest import log
+from conftest import ROOT, log
 from lilmatch import sizing
 from lilmatch.kit import load_kit
 from lilmatch.sizing import Targets, size_delay_cell
-from test_replica import SPICEINIT, simulator_and_netlists
+from test_replica import CELLS, SPICEINIT, simulator_and_netlists
 
 STAGES = 16
 BAND = (0.7, 1.4)
@@ -137,8 +138,21 @@ def line_deck(netlists, library, vc, window):
     ]) + "\n"
 
 
+def extracted_netlists():
+    """Extract the line's cells the way signoff does, since the equations count the wiring."""
+    ngspice, _ = simulator_and_netlists()
+    assert shutil.which("signoff"), "signoff is not on the PATH"
+    log("extracting " + ", ".join(CELLS))
+    done = subprocess.run(["signoff", "extract", "signoff/vdl_fine.toml", *CELLS], cwd=ROOT, text=True,
+                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, timeout=300)
+    netlists = [ROOT / "build" / "extracted" / f"{cell}.spice" for cell in CELLS]
+    missing = [str(path) for path in netlists if not path.is_file()]
+    assert done.returncode == 0 and not missing, f"extraction failed: {done.stdout[-1500:]}"
+    return ngspice, netlists
+
+
 def test_simulated_stage_delay_agrees_with_the_equations(tmp_path):
-    ngspice, netlists = simulator_and_netlists()
+    ngspice, netlists = extracted_netlists()
 
     # Simulate long enough to measure a line twice as slow as the prediction
     sizes = size_delay_cell()
