@@ -41,7 +41,7 @@ This table lists findings R1 to R9 of the design review of the plan. For each fi
      - serious
      - Every corner and each of the 40 mismatch samples is its own ngspice run with a 9 s model load. At 2.25 minutes or more per transfer run, transfer alone needs at least 112 core-minutes, without extraction, DRC, LVS or the planted faults.
      - Mismatch samples use their own bench, transfer_mc, which starts from the tt lock voltages and takes at most two secant steps. Both replicas share one transient per step, and every bench uses the largest time step that passes the halving test. Deck run times are measured on the extracted cells and kept in the budget table. The target is 100 core-minutes.
-     - Each step: a timed run of CI on two cores (taskset). Step 1: the recorded single-core run time of the replica deck. Step 4: transfer_mc and its run time.
+     - Step 1: the single-core run time of the replica deck at tt on the extracted cells, 114.7 s for 8 secant steps (delay-cell document, Run time). Each step: a timed run of CI on two cores (taskset). Step 4: transfer_mc and its run time.
    * - R7. The lock search has no range limit and no failing outcome
      - moderate
      - At ss, 1.7 V and −40 °C the VP branch leaves saturation above VCF ≈ 1.08 V, and a secant step on the flattened curve can go past VDD, where an ideal source still applies it. A search that stops 40 ps short gives LSB = 21.9 ps, which passes the ±15% row with DNL and INL unchanged.
@@ -55,5 +55,5 @@ This table lists findings R1 to R9 of the design review of the plan. For each fi
    * - R9. Two followers per stage already exceed the stage-delay share at 10 mV
      - moderate
      - A rising edge passes two follower thresholds in each stage, so 10 mV of threshold mismatch at 4.5 mV/ps costs 3.1 ps before the starving devices are counted. The INL row still passes (98.2% modelled yield), but the 3 ps share is missed.
-     - The share is split as 2.4 ps for the followers and 0.6 ps for each starving device. Followers are at least 1 × 0.5 µm, sized from the kit's matching constants by the delay-cell sizing equations in lilmatch.sizing from step 1.
+     - The share is split as 2.4 ps for the followers and 0.6 ps for each starving device, and lilmatch.sizing sizes both from the kit's matching constants. The followers run at L = 0.15 µm with at least 0.5 µm² of gate each (3.35 × 0.15 µm n, 6.7 × 0.15 µm p), because a pfet at L = 0.5 µm cannot pass the starving current at 1.7 V. The reason is given in the delay-cell document.
      - Steps 3 and 4: stage_sigma_ps from transfer_mc, with its mean held at 3 ps or less by a project row.

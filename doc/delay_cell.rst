@@ -1,0 +1,115 @@
+Delay cell and replica lock
+===========================
+
+The delay cell is a non-inverting stage of two current-starved inverters. Each inverter has a p starving device on VP, a p and an n follower driven by the stage input, and an n starving device on VC. Both edges are starved, because a rising input edge passes the n starving device of the first inverter and the p starving device of the second, and a falling edge passes the other two. The output node carries a tap_buffer in the fine stage, so the internal node carries a copy of the tap_buffer's input inverter (the load twin, devices MNT and MPT). Both nodes then see the same load, and the rising and falling stage delays agree.
+
+The line_bias cell at the head of each line makes VP from VC with a copy of each starving device, so the p starving current follows the n one.
+
+Sizes
+-----
+
+``lilmatch.sizing.size_delay_cell()`` sizes the cell from the two target delays and the mismatch split. You get these sizes (µm) from the default targets:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Role
+     - W × L, fingers
+   * - MN1, MN2
+     - n followers
+     - 3.35 × 0.15
+   * - MP1, MP2
+     - p followers
+     - 6.7 × 0.15
+   * - MN1S, MN2S
+     - n starving, on VC
+     - 4.45 × 2.5, 2 fingers
+   * - MP1S, MP2S
+     - p starving, on VP
+     - 7.45 × 2.55, 3 fingers
+   * - MNT, MPT
+     - load twin
+     - 2.0 × 0.15 and 4.0 × 0.15
+
+The equations run in this order:
+
+1. The followers set the stage-delay spread through their threshold mismatch divided by the slew at the node, VDD / t_slow. Their share is 2.4 ps for the two followers an edge passes, with A_VT of 3.4 mV·µm (nfet) and 5.9 mV·µm (pfet). The p follower has twice the n area.
+2. Each node holds the next followers and a tap load at half of Cox·W·L, because a follower's gate stays below threshold for most of the swing. It also holds 0.5 fF per µm of driving drain width and 10 fF of wire. This gives 25.0 fF.
+3. A node swings about 0.65 V before the next follower trips, so the starving current is I = 2 · C · 0.65 V / t. This is 83.3 µA at the fast target.
+4. Each starving device carries I at its overdrive (0.5 V for the n device, 0.55 V for the p device) by the square law, which fixes W/L. Its share of 0.6 ps of delay spread, (t/2) · (2/V_ov) · A_VT / √(WL), fixes WL.
+5. The control voltage for a target follows from the square law with the long-channel fit V_T = 0.48 V and µC_ox = 188 µA/V². It predicts 0.979 V for the fast line and 0.964 V for the slow line at tt.
+
+The followers deviate from the plan's "at least 1 × 0.5 µm". A pfet_01v8 at L = 0.5 µm has a threshold near 1.0 V, against about 0.7 V at 0.15 µm. At V_SG = 1.2 V a 2 µm wide device carries 9.2 µA at L = 0.5 µm and 87 µA at L = 0.15 µm (ngspice, tt). With followers at L = 0.5 µm the schematic stage did not get faster than about 750 ps at tt, and with them at 0.25 µm not faster than 430 ps, for any VC. The followers therefore take the shortest length. The plan's 0.5 µm² of gate area is kept as the floor of the n follower's area, and the p follower has twice that. The model gives 1.75 ps for the followers' share. Short devices match worse than A_VT predicts, so this share must be checked by the mismatch bench of the characterisation step.
+
+Second method
+-------------
+
+``tests/test_sizing.py`` simulates a 16-stage line of extracted cells (from ``signoff extract``) at tt, at the VC that the equations predict for the fast target. On commit 51771cb the simulated stage was 367.9 ps, 0.942 of the predicted 390.6 ps. The test holds the ratio between 0.7 and 1.4, which catches a factor of 2 in either direction.
+
+Replica lock
+------------
+
+``benches/replica.sp`` locks a fast and a slow replica line in one ngspice process. Each line has a line_bias, an input dummy, 16 stages with a tap_buffer on every tap, and an output dummy. Both lines share one transient per step. A secant search on VCF and VCS stops when both residuals are within 0.1 ps, or after 10 steps. Every step is clamped to 0.3 V to VDD − 0.3 V, and a guess outside the bracket of measured points is replaced by bisection. A line whose edge does not reach its end within 9.5 ns counts as one window long, so its residual fails the rows. The maximum time step is 4 ps, because halving it moved the line delay by 0.06 to 0.085 ps at tt.
+
+These figures come from ``signoff run signoff/vdl_fine.toml`` on commit 51771cb, on the extracted cells:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Fast residual (ps)
+     - Slow residual (ps)
+     - VCF (V)
+     - VCS (V)
+     - Headroom to VDD − 0.3 V (V)
+     - Steps
+   * - tt, 1.8 V, 27 °C
+     - 0.012
+     - 0.008
+     - 0.964
+     - 0.950
+     - 0.536
+     - 8
+   * - ss, 1.7 V, −40 °C
+     - −0.055
+     - 0.007
+     - 1.043
+     - 1.022
+     - 0.357
+     - 8
+   * - ss, 1.7 V, 85 °C
+     - 0.029
+     - 0.016
+     - 0.991
+     - 0.971
+     - 0.409
+     - 8
+   * - ff, 1.9 V, −40 °C
+     - −0.036
+     - −0.016
+     - 0.943
+     - 0.932
+     - 0.657
+     - 7
+   * - ff, 1.9 V, 85 °C
+     - −0.055
+     - −0.020
+     - 0.961
+     - 0.949
+     - 0.639
+     - 7
+
+The project rows target_replica_fast and target_replica_slow hold each residual within 0.5 ps. target_replica_vcf_low, _vcs_low, _vcf_high and _vcs_high hold both voltages inside 0.3 V to VDD − 0.3 V.
+
+Run time
+--------
+
+The replica deck at tt on the extracted cells took 114.7 s of wall time (114.1 s of user time) on one core, for 8 secant steps. It was measured on commit 51771cb as ``taskset -c 7 ngspice -b run.sp`` in a copy of signoff's run folder, with signoff's ``.spiceinit``. The whole ``signoff run signoff/vdl_fine.toml`` took 180 s for its spec check on 8 cores.
+
+Known limits
+------------
+
+* The lock range with 20% delay margin at each end, the rise and fall agreement and the pulse-width test are measured in the characterisation step, not here.
+* The arbiter's placement is mirrored about its ABBA pairs, but its channel tracks are not mirror images. After extraction the mutex nodes carry 24.8 fF (gan) and 23.4 fF (gbn), and the grant nodes 9.2 fF (ga) and 7.6 fF (gb). The systematic time offset this causes is measured in the characterisation step.
+* The arbiter is 1722 µm² against its 312 µm² share, because each of its 50 devices has its own guard ring. This row stays open in ``signoff/pending``.

@@ -28,7 +28,7 @@ make check    # runs the tests and every signoff run
 
 | Cell | Ports | Contents |
 |---|---|---|
-| delay_cell | IN OUT VC VP VDD VSS | two current-starved inverters, both edges starved |
+| delay_cell | IN OUT VC VP VDD VSS | two current-starved inverters, both edges starved, with a copy of the tap load on the internal node |
 | line_bias | VC VP VDD VSS | the branch that makes VP from VC at the head of a line |
 | tap_buffer | IN OUT VDD VSS | two inverters, the only load a tap sees |
 | arbiter | A B Q VDD VSS | two tap_buffers, a NAND2 mutex, a metastability filter and a gated SR latch |
@@ -43,17 +43,19 @@ For each laid-out cell, `build/` holds:
 | build/expect/CELL.json | what the layout check must find: ports, devices in their rings, matched pairs |
 | build/reports/CELL.rules.txt | rule report of lilmatch's own layout check, read from the built GDS |
 
-The delay cell is sized in code by `lilmatch.sizing.size_delay_cell()` from the two target delays and the mismatch split (2.4 ps for the two followers an edge passes, 0.6 ps for each starving device). The equations are given in the module. The arbiter takes a grant into its latch only while both buffered requests are high, so the mutex hand-over when the leading pulse falls first is ignored.
+The delay cell is sized in code by `lilmatch.sizing.size_delay_cell()` from the two target delays and the mismatch split (2.4 ps for the two followers an edge passes, 0.6 ps for each starving device). The equations, the sizes and the replica lock at every corner are given in the delay-cell document (`doc/delay_cell.rst`). The arbiter takes a grant into its latch only while both buffered requests are high, so the mutex hand-over when the leading pulse falls first is ignored. The project's table of the design-review findings, with the test or run that covers each, is `doc/design_review.rst`.
 
 ## Layout style
 
-Every device is drawn by the kit's generator with its own guard ring. n devices sit in one row with their ring contacts on the VSS rail below, and p devices in a second row under one n-well with their ring contacts on the VDD rail above. Nets are routed in the channel between the rows: met2 stubs run vertically from the device terminals and met1 tracks run horizontally, one track per net, in an order that keeps an up stub from meeting a down stub of another net. Rail-tied sources run straight into the rails in met1.
+Every device is drawn by the kit's generator with its own guard ring, and is placed as a subcell. n devices sit in one row with their ring contacts on the VSS rail below, and p devices in a second row under one n-well with their ring contacts on the VDD rail above. Nets are routed in the channel between the rows: met2 stubs run vertically from the device terminals and met1 tracks run horizontally, one track per net, in an order that keeps an up stub from meeting a down stub of another net. Rail-tied sources run straight into the rails in met1.
 
 ## Sign-off
 
 `signoff run signoff/vdl_fine.toml` judges DRC, LVS and PEX of the four cells and every row of the specification. The locked specification lives in `signoff/*.limits.toml` and is copied from the shared lock with `rsync -rl --exclude pending ../shared/lock/ .` whenever it changes. The project's own rows are named `target_*`. Everything not met or not built yet is listed in `signoff/pending`, which CI prints. A row under which nothing fails is removed from that list, which is why the fine stage's LEF and fault rows are not listed while the fine stage has no layout. The planted faults stay open as the project's `lilmatch:fault:*` rows.
 
-The replica bench (`benches/replica.sp`) builds a 16-stage line of extracted delay cells with a tap_buffer on every tap and a line_bias at its head, for both lines in one transient, and locks them by a secant search on VCF and VCS to 6.2500 ns and 6.6406 ns inside 0.3 V to VDD − 0.3 V.
+The replica bench (`benches/replica.sp`) builds a 16-stage line of extracted delay cells with a tap_buffer on every tap and a line_bias at its head, for both lines in one transient, and locks them by a secant search on VCF and VCS to 6.2500 ns and 6.6406 ns inside 0.3 V to VDD − 0.3 V. On commit 51771cb it locked at every corner within 0.055 ps, and the deck took 114.7 s on one core at tt (see the delay-cell document for the table and how it was timed).
+
+Two project rows gate the cell areas against their shares of the fine stage's budget: 694 µm² for a delay cell (25,000 µm² over 36 cells) and 312 µm² for an arbiter (5,000 µm² over 16). The delay cell meets its share at 689 µm². The arbiter does not (1722 µm²), because each of its devices still has its own guard ring, so its row stays in `signoff/pending`.
 
 ## Tests
 
