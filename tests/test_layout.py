@@ -1,5 +1,6 @@
 """Row placement and channel routing."""
 
+import klayout.db as db
 import pytest
 
 from conftest import log
@@ -64,3 +65,22 @@ def test_built_cell_labels_every_port(device_cache):
     log(f"ports {built.ports}")
     assert set(built.ports) == {"IN", "OUT", "VDD", "VSS"}
     assert built.ports["VSS"][1] == 0.0 and built.ports["VDD"][1] > built.tracks["IN"]
+
+
+def track_shapes(route, terms, tracks):
+    """Draw only the tracks of TERMS and return the via1 boxes and merged met2 pieces."""
+    route._draw_tracks(terms, tracks, left=-5.0, p_rail=20.0)
+    layout, top = route.layout, route.top
+    vias = [shape.box for shape in top.shapes(route.layers["via1"]).each()]
+    metal = db.Region(top.shapes(route.layers["met2"])).merged()
+    return vias, metal
+
+
+@pytest.mark.parametrize("gap, vias, pieces", [(0.06, 1, 1), (0.31, 1, 1), (0.33, 2, 1), (0.39, 2, 1), (0.41, 2, 0)])
+def test_close_stubs_of_one_net_share_a_via_and_a_bridge(device_cache, gap, vias, pieces):
+    route = builder(["MN1", "MN2"], ["MP1", "MP2"], device_cache)
+    terms = [Terminal("A", 1.0, 0.0, "n"), Terminal("A", 1.0 + gap, 9.0, "p")]
+    found, metal = track_shapes(route, terms, {"A": 5.0})
+    log(f"stubs {gap} um apart: {len(found)} vias, {metal.count()} met2 bridges")
+    assert len(found) == vias
+    assert metal.count() == pieces
