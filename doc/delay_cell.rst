@@ -111,5 +111,4 @@ Known limits
 ------------
 
 * The lock range with 20% delay margin at each end, the rise and fall agreement and the pulse-width test are measured in the characterisation step, not here.
-* The arbiter's placement is mirrored about its ABBA pairs, but its channel tracks are not mirror images. After extraction the mutex nodes carry 24.8 fF (gan) and 23.4 fF (gbn), and the grant nodes 9.2 fF (ga) and 7.6 fF (gb). The systematic time offset this causes is measured in the characterisation step.
-* The arbiter is 1722 µm² against its 312 µm² share, because each of its 50 devices has its own guard ring. This row stays open in ``signoff/pending``.
+* The arbiter's wiring, decisions and open area row are described in the arbiter document.

@@ -16,7 +16,7 @@ This table lists findings R1 to R9 of the design review of the plan. For each fi
      - serious
      - With equal pulse widths, the input that rose first also falls first, and the NAND2 mutex then grants the other side for the length of the lead. At tt with ΔT = 1.5 LSB and 2.5 ns pulses, arbiters 5 to 15 are set when STOP falls 110 to 354 ps before START, so the word reads 12 to 15 ones instead of 1.
      - The SR latch takes a grant only while both requests are high. Its set input is NAND3(grant_A, A_buffered, B_buffered) and its reset input is NAND3(grant_B, A_buffered, B_buffered). The request path to this gating must be faster than the NAND and filter path at every corner. The gated latch is part of the arbiter from step 1.
-     - Step 1: tests/test_arbiter.py runs the arbiter schematic at tt with pulse pairs of 2.0 and 3.5 ns and leads of ±1, ±25, ±100 and ±390 ps, each decision starting from the opposite latch state, and counts no wrong decision. Step 3: the same pulses on the extracted arbiter at every corner. Step 4: code_errors in the supply bench at tt and both extreme corners, and the fault latch_ungated, which must fail code_errors.
+     - Step 1: tests/test_arbiter.py runs pulse pairs of 2.0 and 3.5 ns with leads of ±1, ±25, ±100 and ±390 ps, each decision starting from the opposite latch state, on the schematic at tt and on the extracted arbiter at every locked corner. No decision is wrong, except 4 of 24 at ss 1.7 V −40 °C with ±1 ps leads, a listed miss. Step 3: the arbiter bench in signoff. Step 4: code_errors in the supply bench at tt and both extreme corners, and the fault latch_ungated, which must fail code_errors.
    * - R2. At one conversion per 6.25 ns no single readout window exists
      - serious
      - When locked, the slow line is 16 t_s = T_CLK + t_f = 6640.6 ps long, so the last arbiter of one conversion settles while the first arbiter of the next can already change. With ΔT = 15.5 LSB followed by 0.5 LSB, the common window is at most 24.4 ps, less the settling time of an arbiter 12 ps from its edge.

@@ -239,7 +239,7 @@ class RowBuilder:
         right = max(r[2] for r in rings) + EDGE_MARGIN
         self._draw_rails(left, right, p_rail, placements)
         self._draw_terminals(placements, tracks)
-        self._draw_tracks(n_terms + p_terms, tracks, left, p_rail)
+        self._draw_tracks(n_terms + p_terms, tracks, left, right, p_rail)
         self._draw_nwell(p_places)
 
         # Label the ports
@@ -367,14 +367,15 @@ class RowBuilder:
         else:
             self.rect("met2", x - half, track_y - end, x + half, pad_y2)
 
-    def _draw_tracks(self, terms, tracks, left, p_rail):
+    def _draw_tracks(self, terms, tracks, left, right, p_rail):
         half = TRACK_WIDTH / 2
-        strap_x = left + EDGE_MARGIN / 2
+        # Strap VSS at the left end and VDD at the right end, so the two straps never overlap
+        straps = {"VSS": (left + EDGE_MARGIN / 2, 0.0), "VDD": (right - EDGE_MARGIN / 2, p_rail)}
         for net, y in tracks.items():
             xs = [t.x for t in terms if t.net == net]
-            if net in ("VSS", "VDD"):
+            if net in straps:
+                strap_x, rail_y = straps[net]
                 xs.append(strap_x)
-                rail_y = 0.0 if net == "VSS" else p_rail
                 end = kitfacts.RULES["via1.size"] / 2 + kitfacts.RULES["via1.met2_enc_end"]
                 self.rect("met2", strap_x - STUB_WIDTH / 2, min(y, rail_y) - end,
                           strap_x + STUB_WIDTH / 2, max(y, rail_y) + end)

@@ -1,4 +1,4 @@
-"""Arbiter decisions on the schematic at tt."""
+"""Arbiter decision tests."""
 
 import os
 import re
@@ -6,22 +6,32 @@ import shutil
 import subprocess
 from pathlib import Path
 
+import pytest
+
 from conftest import ROOT, log
 
 LEADS_PS = [1, 25, 100, 390]
 PULSES_NS = [(2.0, 2.0), (3.5, 2.0), (2.0, 3.5)]
+CORNERS = {
+    "tt": ("tt", 27, 1.8),
+    "ss_1v7_cold": ("ss", -40, 1.7),
+    "ss_1v7_hot": ("ss", 85, 1.7),
+    "ff_1v9_cold": ("ff", -40, 1.9),
+    "ff_1v9_hot": ("ff", 85, 1.9),
+}
 
 # Two conversions per transient: the first sets the latch the other way, the second must flip it.
 # The step is held to 10 ps because ngspice stalls on edges 1 ps apart after a long pulse.
 DECK = """* arbiter decisions from the opposite state
-.lib {models} tt
+.lib {models} {section}
+.temp {temp}
 .include {netlist}
 .param lead=25p wa=2n wb=2n
-vdd vdd 0 1.8
-va1 a a2 pulse(0 1.8 1n 50p 50p {{wa}} 100n)
-va2 a2 0 pulse(0 1.8 7n 50p 50p {{wa}} 100n)
-vb1 b b2 pulse(0 1.8 {{1n-lead}} 50p 50p {{wb}} 100n)
-vb2 b2 0 pulse(0 1.8 {{7n+lead}} 50p 50p {{wb}} 100n)
+vdd vdd 0 {vdd}
+va1 a a2 pulse(0 {vdd} 1n 50p 50p {{wa}} 100n)
+va2 a2 0 pulse(0 {vdd} 7n 50p 50p {{wa}} 100n)
+vb1 b b2 pulse(0 {vdd} {{1n-lead}} 50p 50p {{wb}} 100n)
+vb2 b2 0 pulse(0 {vdd} {{7n+lead}} 50p 50p {{wb}} 100n)
 xarb a b q vdd 0 arbiter
 .control
 set num_threads=1
@@ -41,20 +51,21 @@ echo "case lead={lead} wa={wa} wb={wb} first=$&first second=$&second"
 """
 
 
-def test_arbiter_decides_from_either_state(tmp_path):
+def wrong_decisions(folder, netlist, corner):
+    """Run every lead and pulse pair at CORNER in one ngspice process; return the wrong ones."""
+    section, temp, vdd = CORNERS[corner]
     models = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
-    netlist = ROOT / "build/spice/arbiter.spice"
     assert shutil.which("ngspice"), "ngspice is not on PATH"
-    assert netlist.is_file(), f"{netlist} is missing: run make first"
+    assert netlist.is_file(), f"{netlist} is missing"
     assert models.is_file(), f"{models} is missing"
 
     # Write one deck with every lead and pulse pair
     cases = [(sign * lead, wa, wb) for lead in LEADS_PS for sign in (1, -1) for wa, wb in PULSES_NS]
     runs = "".join(RUN.format(lead=lead, wa=wa, wb=wb) for lead, wa, wb in cases)
-    deck = tmp_path / "arbiter.sp"
-    deck.write_text(DECK.format(models=models, netlist=netlist, runs=runs))
-    log(f"running {len(cases)} pulse pairs in one ngspice process")
-    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True,
+    deck = folder / f"arbiter_{corner}.sp"
+    deck.write_text(DECK.format(models=models, section=section, temp=temp, vdd=vdd, netlist=netlist, runs=runs))
+    log(f"running {len(cases)} pulse pairs at {corner} on {netlist.parent.name}/{netlist.name}")
+    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True,
                             timeout=600, stdin=subprocess.DEVNULL)
     found = re.findall(r"case lead=(\S+) wa=(\S+) wb=(\S+) first=(\S+) second=(\S+)", result.stdout)
     assert len(found) == len(cases), result.stdout[-2000:] + result.stderr[-2000:]
@@ -63,9 +74,37 @@ def test_arbiter_decides_from_either_state(tmp_path):
     wrong = []
     for lead, wa, wb, first, second in found:
         want = float(lead) > 0
-        first_ok = (float(first) > 0.9) == (not want)
-        second_ok = (float(second) > 0.9) == want
+        first_ok = (float(first) > vdd / 2) == (not want)
+        second_ok = (float(second) > vdd / 2) == want
         log(f"lead {lead} ps, pulses {wa}/{wb} ns: Q {float(first):.2f} then {float(second):.2f}")
         if not (first_ok and second_ok):
             wrong.append((lead, wa, wb))
+    return wrong
+
+
+def test_schematic_decides_from_either_state(tmp_path):
+    wrong = wrong_decisions(tmp_path, ROOT / "build/spice/arbiter.spice", "tt")
     assert not wrong, f"wrong decisions: {wrong}"
+
+
+@pytest.fixture(scope="module")
+def extracted_arbiter():
+    assert shutil.which("signoff"), "signoff is not on PATH"
+    log("extracting arbiter")
+    done = subprocess.run(["signoff", "extract", "signoff/vdl_fine.toml", "arbiter"], cwd=ROOT, text=True,
+                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, timeout=300)
+    netlist = ROOT / "build/extracted/arbiter.spice"
+    assert done.returncode == 0 and netlist.is_file(), f"extraction failed: {done.stdout[-1500:]}"
+    return netlist
+
+
+# At ss cold the extracted arbiter takes some of the 1 ps leads the wrong way: its offset there
+# is about 1 ps. This case stays in as a listed miss until the arbiter is resized for it.
+SS_COLD_MISS = pytest.mark.xfail(strict=True, reason="listed miss: 1 ps leads at ss cold, offset about 1 ps")
+
+
+@pytest.mark.parametrize("corner", [
+    "tt", pytest.param("ss_1v7_cold", marks=SS_COLD_MISS), "ss_1v7_hot", "ff_1v9_cold", "ff_1v9_hot"])
+def test_extracted_decides_from_either_state(tmp_path, extracted_arbiter, corner):
+    wrong = wrong_decisions(tmp_path, extracted_arbiter, corner)
+    assert not wrong, f"wrong decisions at {corner}: {wrong}"

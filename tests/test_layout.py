@@ -69,7 +69,7 @@ def test_built_cell_labels_every_port(device_cache):
 
 def track_shapes(route, terms, tracks):
     """Draw only the tracks of TERMS and return the via1 boxes and merged met2 pieces."""
-    route._draw_tracks(terms, tracks, left=-5.0, p_rail=20.0)
+    route._draw_tracks(terms, tracks, left=-5.0, right=30.0, p_rail=20.0)
     layout, top = route.layout, route.top
     vias = [shape.box for shape in top.shapes(route.layers["via1"]).each()]
     metal = db.Region(top.shapes(route.layers["met2"])).merged()
@@ -84,3 +84,17 @@ def test_close_stubs_of_one_net_share_a_via_and_a_bridge(device_cache, gap, vias
     log(f"stubs {gap} um apart: {len(found)} vias, {metal.count()} met2 bridges")
     assert len(found) == vias
     assert metal.count() == pieces
+
+
+def test_rail_straps_never_meet(device_cache):
+    # Put VDD's track below VSS's, where straps at one x would cross
+    route = builder(["MN1", "MN2"], ["MP1", "MP2"], device_cache)
+    terms = [Terminal("VSS", 2.0, 0.0, "n"), Terminal("VDD", 3.0, 9.0, "p")]
+    route._draw_tracks(terms, {"VDD": 4.0, "VSS": 6.0}, left=-5.0, right=30.0, p_rail=12.0)
+    metal = db.Region(route.top.shapes(route.layers["met2"])).merged()
+    pieces = [piece.bbox() for piece in metal.each()]
+    log(f"straps: {[(box.left / 1000, box.bottom / 1000, box.top / 1000) for box in pieces]}")
+    assert len(pieces) == 2
+    low = next(box for box in pieces if box.bottom < 100)
+    high = next(box for box in pieces if box.top > 11900)
+    assert low.right < high.left

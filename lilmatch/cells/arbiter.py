@@ -36,8 +36,7 @@ def circuit(buffer=None) -> Circuit:
         cell.add(f"MNF{side}", "nfet_01v8", grant, grant_n, "VSS", *LOGIC_N)
 
     # Gating: a grant reaches the latch only while both requests are high
-    for side, grant, out in (("S", "ga", "sn"), ("R", "gb", "rn")):
-        inputs = (grant, "ra", "rb")
+    for side, inputs, out in (("S", ("ga", "ra", "rb"), "sn"), ("R", ("gb", "rb", "ra"), "rn")):
         for index, gate in enumerate(inputs):
             cell.add(f"MPG{side}{index}", "pfet_01v8", out, gate, "VDD", *LOGIC_P)
         chain = [out, f"{side.lower()}1", f"{side.lower()}2", "VSS"]
@@ -62,13 +61,14 @@ PAIRS = (
 
 
 def floorplan(cell):
-    # Mirror the A and B halves about the ABBA pairs in the middle of each row
+    # Mirror the A and B halves about the pairs in the middle of each row. The n pair is ABBA and
+    # the p pair BAAB, so the outer units' longer wiring falls on gan in one row and gbn in the other.
     n_row = (["XBA/MN1", "XBA/MN2", "MNGS0", "MNGS1", "MNGS2", "MNFA", "MNAR",
               "MNDL", "MNAX1", "MNBX1", "MNBX2", "MNAX2", "MNDR",
-              "MNBR", "MNFB", "MNGR2", "MNGR1", "MNGR0", "XBB/MN2", "XBB/MN1",
+              "MNBR", "MNFB", "MNGR2", "MNGR1", "MNGR0", "XBB/MN1", "XBB/MN2",
               "MNLQS", "MNLQF", "MNLQBF", "MNLQBS", "MNO"])
     p_row = (["XBA/MP1", "XBA/MP2", "MPGS0", "MPGS1", "MPGS2", "MPFA", "MPAR",
-              "MPDL", "MPAX1", "MPBX1", "MPBX2", "MPAX2", "MPDR",
-              "MPBR", "MPFB", "MPGR2", "MPGR1", "MPGR0", "XBB/MP2", "XBB/MP1",
+              "MPDL", "MPBX1", "MPAX1", "MPAX2", "MPBX2", "MPDR",
+              "MPBR", "MPFB", "MPGR2", "MPGR1", "MPGR0", "XBB/MP1", "XBB/MP2",
               "MPLQS", "MPLQF", "MPLQBF", "MPLQBS", "MPO"])
     return n_row, p_row

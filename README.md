@@ -43,7 +43,7 @@ For each laid-out cell, `build/` holds:
 | build/expect/CELL.json | what the layout check must find: ports, devices in their rings, matched pairs |
 | build/reports/CELL.rules.txt | rule report of lilmatch's own layout check, read from the built GDS |
 
-The delay cell is sized in code by `lilmatch.sizing.size_delay_cell()` from the two target delays and the mismatch split (2.4 ps for the two followers an edge passes, 0.6 ps for each starving device). The equations, the sizes and the replica lock at every corner are given in the delay-cell document (`doc/delay_cell.rst`). The arbiter takes a grant into its latch only while both buffered requests are high, so the mutex hand-over when the leading pulse falls first is ignored. The project's table of the design-review findings, with the test or run that covers each, is `doc/design_review.rst`.
+The delay cell is sized in code by `lilmatch.sizing.size_delay_cell()` from the two target delays and the mismatch split (2.4 ps for the two followers an edge passes, 0.6 ps for each starving device). The equations, the sizes and the replica lock at every corner are given in the delay-cell document (`doc/delay_cell.rst`). The arbiter takes a grant into its latch only while both buffered requests are high, so the mutex hand-over when the leading pulse falls first is ignored. The arbiter's layout and decisions are given in the arbiter document (`doc/arbiter.rst`). The project's table of the design-review findings, with the test or run that covers each, is `doc/design_review.rst`.
 
 ## Layout style
 
@@ -55,7 +55,7 @@ Every device is drawn by the kit's generator with its own guard ring, and is pla
 
 The replica bench (`benches/replica.sp`) builds a 16-stage line of extracted delay cells with a tap_buffer on every tap and a line_bias at its head, for both lines in one transient, and locks them by a secant search on VCF and VCS to 6.2500 ns and 6.6406 ns inside 0.3 V to VDD − 0.3 V. On commit 51771cb it locked at every corner within 0.055 ps, and the deck took 114.7 s on one core at tt (see the delay-cell document for the table and how it was timed).
 
-Two project rows gate the cell areas against their shares of the fine stage's budget: 694 µm² for a delay cell (25,000 µm² over 36 cells) and 312 µm² for an arbiter (5,000 µm² over 16). The delay cell meets its share at 689 µm². The arbiter does not (1722 µm²), because each of its devices still has its own guard ring, so its row stays in `signoff/pending`.
+Two project rows gate the cell areas against their shares of the fine stage's budget: 694 µm² for a delay cell (25,000 µm² over 36 cells) and 312 µm² for an arbiter (5,000 µm² over 16). The delay cell meets its share at 689 µm². The arbiter does not (1738 µm²), because each of its devices still has its own guard ring, so its row stays in `signoff/pending`.
 
 ## Tests
 
