@@ -59,4 +59,4 @@ Two project rows gate the cell areas against their shares of the fine stage's bu
 
 ## Tests
 
-`python3 -m pytest -v tests` runs the unit tests: the Tcl and SPICE writers, device generation at two sizes, illegal sizes and kit names, the layout check against cases just past each limit, the sizing equations against a simulated stage delay, and the lock search's failing outcome.
+`python3 -m pytest -v tests` runs the tests: the Tcl and SPICE writers, device generation at two sizes, illegal sizes and kit names, the router, the layout check against cases just past each limit, the sizing equations against a simulated line of extracted cells, the lock search's failing outcome, and the arbiter's decisions on its schematic and on its extracted netlist at every locked corner. A case that fails and stays in as a listed miss is marked as an expected failure, with its reason, and pytest prints it.
