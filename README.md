@@ -1,6 +1,6 @@
 # lilmatch
 
-lilmatch is a Python library of matched layout primitives for the SKY130 1.8 V devices, and of the blocks that are built from them. Its first block is the vernier (VDL) fine stage of a two-level time-to-digital converter, after "A High-Precision Time-To-Digital Converter Using A Two-Level Conversion Scheme" (Hwang, Chen and Tsao), sections II and III. Two lines of 16 current-starved delay stages, locked to 390.6 ps and 415.0 ps per stage, resolve one 24.4 ps LSB per stage, and 16 arbiters read where the START edge overtakes the STOP edge.
+lilmatch is a Python library of matched layout primitives for the SKY130 1.8 V devices, and of the blocks that are built from them. Its first block is the vernier (VDL) fine stage of a two-level time-to-digital converter, after "A High-Precision Time-To-Digital Converter Using A Two-Level Conversion Scheme" (Hwang, Chen and Tsao), sections II and III. Two lines of 16 current-starved delay stages, locked to 390.6 ps and 415.0 ps per stage, resolve one 24.4 ps LSB per stage, and 16 arbiters read where the STOP edge, in the fast line, overtakes the START edge.
 
 ## Setting up
 
