@@ -5,7 +5,7 @@ import json
 import sys
 from pathlib import Path
 
-from lilmatch import netlist
+from lilmatch import netlist, primitives
 from lilmatch.cells import arbiter, delay_cell, line_bias, tap_buffer, vdl_fine
 from lilmatch.layout import RowBuilder, expectations
 
@@ -37,8 +37,10 @@ def main(argv=None):
     out = Path(args.out)
     for folder in ("spice", "gds", "expect", "reports"):
         (out / folder).mkdir(parents=True, exist_ok=True)
-    names = args.cells or list(LAID_OUT) + list(SCHEMATIC_ONLY)
-    unknown = [name for name in names if name not in LAID_OUT and name not in SCHEMATIC_ONLY]
+    catalog = primitives.catalog()
+    names = args.cells or list(LAID_OUT) + list(SCHEMATIC_ONLY) + list(catalog)
+    unknown = [name for name in names if name not in LAID_OUT and name not in SCHEMATIC_ONLY
+               and name not in catalog]
     if unknown:
         print(f"build: unknown cells {unknown}", file=sys.stderr)
         return 2
@@ -49,6 +51,10 @@ def main(argv=None):
             print(f"build: {name} schematic", flush=True)
             netlist.write(SCHEMATIC_ONLY[name].circuit(), out / "spice" / f"{name}.spice")
             continue
+        if name in catalog:
+            print(f"build: {name} primitive schematic, layout", flush=True)
+            catalog[name](out / "devices").write(out)
+            continue
         print(f"build: {name} schematic, layout", flush=True)
         build_cell(name, LAID_OUT[name], out)
 
@@ -56,7 +62,7 @@ def main(argv=None):
     from lilmatch import check
     failed = []
     for name in names:
-        if name not in LAID_OUT:
+        if name in SCHEMATIC_ONLY:
             continue
         report = check.check_cell(out / "gds" / f"{name}.gds", check.load_expectations(out / "expect" / f"{name}.json"))
         report.write(out / "reports" / f"{name}.rules.txt")

@@ -113,16 +113,19 @@ def validate(expect) -> dict:
     names = set()
     for index, dev in enumerate(expect["devices"]):
         _require(isinstance(dev, dict), f"devices[{index}] must be an object")
-        for key in ("name", "polarity", "w", "l", "nf", "ring"):
+        for key in ("name", "polarity", "w", "l", "nf"):
             _require(key in dev, f"devices[{index}] has no '{key}'")
+        _require(("ring" in dev) != ("box" in dev),
+                 f"devices[{index}] needs exactly one of 'ring' (its own guard ring) and 'box' (no own ring)")
         _require(dev["polarity"] in ("n", "p"), f"device {dev['name']}: polarity must be 'n' or 'p'")
         _require(_number(dev["w"]) and _number(dev["l"]) and dev["w"] > 0 and dev["l"] > 0,
                  f"device {dev['name']}: w and l must be positive numbers")
         _require(isinstance(dev["nf"], int) and dev["nf"] >= 1, f"device {dev['name']}: nf must be >= 1")
-        ring = dev["ring"]
+        key = "ring" if "ring" in dev else "box"
+        ring = dev[key]
         _require(isinstance(ring, list) and len(ring) == 4 and all(_number(v) for v in ring)
                  and ring[0] < ring[2] and ring[1] < ring[3],
-                 f"device {dev['name']}: ring must be [x1, y1, x2, y2] with x1 < x2, y1 < y2")
+                 f"device {dev['name']}: {key} must be [x1, y1, x2, y2] with x1 < x2, y1 < y2")
         _require(dev["name"] not in names, f"device {dev['name']} is listed twice")
         names.add(dev["name"])
     pairs = expect.setdefault("pairs", [])
@@ -135,7 +138,25 @@ def validate(expect) -> dict:
             unknown = [name for name in group if name not in names]
             _require(not unknown, f"pair {pair['name']}: '{key}' names unknown devices {unknown}")
         _require(pair["a"] and pair["b"], f"pair {pair['name']}: 'a' and 'b' must not be empty")
+    for section, module in _sections(expect):
+        try:
+            module.validate(expect[section], names)
+        except InputError:
+            raise
+        except (TypeError, KeyError, ValueError, AttributeError) as err:
+            raise InputError(f"expectations: section '{section}' is malformed ({err})") from None
     return expect
+
+
+# Rule families of the primitives, each a module of lilmatch.rules run when its section is expected
+SECTIONS = ("arrays", "wires", "rings", "rows", "shields")
+
+
+def _sections(expect):
+    import importlib
+    for section in SECTIONS:
+        if section in expect:
+            yield section, importlib.import_module(f"lilmatch.rules.{section}")
 
 
 def load_expectations(path) -> dict:
@@ -261,7 +282,7 @@ def rule_devices(report, gates, expect):
     report.add("device.count", expect["cell"], len(gates), wanted, len(gates) == wanted, "gates = poly AND diff")
     owned = {}
     for dev in expect["devices"]:
-        mine = [g for g in gates if _in_ring(g, dev["ring"])]
+        mine = [g for g in gates if _in_ring(g, dev.get("ring") or dev["box"])]
         owned[dev["name"]] = mine
         name = dev["name"]
         report.add("device.size", f"{name} nf", len(mine), dev["nf"], len(mine) == dev["nf"], "gates inside its ring")
@@ -290,7 +311,7 @@ def rule_rings(report, flat, expect, owned):
     tap, diff, licon = flat.region("tap"), flat.region("diff"), flat.region("licon")
     band = round(RING_BAND_UM / flat.dbu)
     limit = f"<= {_fmt(RING_CONTACT_PITCH_MAX)}"
-    for dev in expect["devices"]:
+    for dev in (dev for dev in expect["devices"] if "ring" in dev):
         name, mine = dev["name"], owned[dev["name"]]
         if not mine:
             report.add("ring.closed", name, "no gate", "closed", False, "no gate inside the expected ring box")
@@ -389,6 +410,9 @@ def check_cell(gds_path, expect: dict, log=None) -> Report:
     rule_rings(report, flat, expect, owned)
     log(f"check: {expect['cell']}: {len(expect['pairs'])} pairs")
     rule_pairs(report, expect, owned)
+    for section, module in _sections(expect):
+        log(f"check: {expect['cell']}: {section}")
+        module.check(report, flat, expect, owned)
     box = top.dbbox()
     report.add("cell.area", expect["cell"], round(box.area(), 4), "info", True,
                f"{_fmt(box.width())} x {_fmt(box.height())} um")

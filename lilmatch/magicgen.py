@@ -23,11 +23,14 @@ class DeviceSpec:
     nf: int = 1
     gate: str = "top"
     rail: str = "bottom"
+    guard: bool = True
 
     def check(self) -> "DeviceSpec":
         kitfacts.check_mos(self.kind, self.w, self.l, self.nf)
         if self.gate not in ("top", "bottom"):
             raise kitfacts.KitError(f"gate.side: gate contact side must be top or bottom, got {self.gate!r}")
+        if not isinstance(self.guard, bool):
+            raise kitfacts.KitError(f"guard.value: guard must be True or False, got {self.guard!r}")
         if self.rail not in ("top", "bottom"):
             raise kitfacts.KitError(f"rail.side: ring contact side must be top or bottom, got {self.rail!r}")
         return self
@@ -36,8 +39,8 @@ class DeviceSpec:
     def cell_name(self) -> str:
         def number(value):
             return f"{value:g}".replace(".", "p")
-        return (f"{self.kind}_w{number(self.w)}_l{number(self.l)}_nf{self.nf}"
-                f"_g{self.gate[0]}{self.rail[0]}")
+        name = f"{self.kind}_w{number(self.w)}_l{number(self.l)}_nf{self.nf}_g{self.gate[0]}{self.rail[0]}"
+        return name if self.guard else name + "_bare"
 
 
 def tcl_for(devices, out_dir=".") -> str:
@@ -54,7 +57,7 @@ def tcl_for(devices, out_dir=".") -> str:
             f"load {name}_gen -silent",
             "box 0 0 0 0",
             (f"magic::gencell sky130::sky130_fd_pr__{spec.kind} xdev w {spec.w} l {spec.l} "
-             f"nf {spec.nf} m 1 guard 1 topc {top} botc {bottom} viagb {viagb} viagt {viagt} "
+             f"nf {spec.nf} m 1 guard {int(spec.guard)} topc {top} botc {bottom} viagb {viagb} viagt {viagt} "
              f"full_metal 1 viasrc 100 viadrn 100 viagate 100"),
             "select top cell",
             f"flatten -nolabels {name}",

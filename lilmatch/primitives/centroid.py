@@ -1,0 +1,3 @@
+"""centroid primitive."""
+
+CELLS = {}

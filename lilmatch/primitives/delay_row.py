@@ -1,0 +1,3 @@
+"""delay_row primitive."""
+
+CELLS = {}

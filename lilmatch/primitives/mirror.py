@@ -1,0 +1,3 @@
+"""mirror primitive."""
+
+CELLS = {}

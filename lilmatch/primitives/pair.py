@@ -1,0 +1,3 @@
+"""pair primitive."""
+
+CELLS = {}

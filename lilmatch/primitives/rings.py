@@ -1,0 +1,3 @@
+"""rings primitive."""
+
+CELLS = {}
