@@ -8,7 +8,7 @@ from pathlib import Path
 from lilmatch import netlist
 
 # Modules that define primitive cells, each with a CELLS table {cell name: builder(cache_dir)}
-MODULES = ("pair", "mirror", "centroid", "delay_row", "rings")
+MODULES = ("pair", "mirror", "mos_array", "centroid", "delay_row", "rings")
 
 
 class PrimitiveError(ValueError):

@@ -1,0 +1,3 @@
+"""Two-device common-centroid MOS array."""
+
+CELLS = {}
