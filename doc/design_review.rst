@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-This table lists findings R1 to R9 of the design review of the plan. For each finding it gives the failing case, the fix now in the design and the test or run that covers it. Where that test or run does not exist yet, the table names the step that brings it, numbered as in the order of work of the lilmatch architecture. When you add a bench row, a planted fault or a test that covers a finding, replace the step in the same change with the name of that row, fault or test. Never name anything here as covering a finding before it runs.
+This table lists findings R1 to R9 of the design review of the plan, and R10 to R12 of its second reading. For each finding it gives the failing case, the fix now in the design and the test or run that covers it. Where that test or run does not exist yet, the table names the step that brings it, numbered as in the order of work of the lilmatch architecture. When you add a bench row, a planted fault or a test that covers a finding, replace the step in the same change with the name of that row, fault or test. Never name anything here as covering a finding before it runs.
 
 .. list-table::
    :header-rows: 1
@@ -57,3 +57,18 @@ This table lists findings R1 to R9 of the design review of the plan. For each fi
      - A rising edge passes two follower thresholds in each stage, so 10 mV of threshold mismatch at 4.5 mV/ps costs 3.1 ps before the starving devices are counted. The INL row still passes (98.2% modelled yield), but the 3 ps share is missed.
      - The share is split as 2.4 ps for the followers and 0.6 ps for each starving device, and lilmatch.sizing sizes both from the kit's matching constants. The followers run at L = 0.15 µm with at least 0.5 µm² of gate each (3.35 × 0.15 µm n, 6.7 × 0.15 µm p), because a pfet at L = 0.5 µm cannot pass the starving current at 1.7 V. The reason is given in the delay-cell document.
      - Steps 3 and 4: stage_sigma_ps from transfer_mc, with its mean held at 3 ps or less by a project row.
+   * - R10. The fine code was joined to the coarse count instead of taken from it
+     - serious
+     - STOP is the phase that follows the input edge, so the input lies ΔT before that phase. For phase 5 (80 LSB) and ΔT = 100 ps (code 4) the word must be 76, but joining the two counts gives 84. An input 393 ps before phase 5 (code 16) must read 64, and a carry gives 96.
+     - The converter's word is (16 · p − code) modulo 256, and code 16 borrows from the coarse count. Code 16 of phase p and code 0 of phase p − 1 then give the same word, which leaves one code of redundancy for a late sampler decision.
+     - Step 6: the encoder's tests with input times on both sides of every phase boundary. Until then the rule stands in the pending rows lilmatch:model:encoder and lilmatch:test:encoder_icarus.
+   * - R11. STOP must be an edge that has already been selected, and START must wait for it
+     - serious
+     - The sampler knows which phase follows the input only after that phase has passed, so the selected edge itself can never be STOP. Passing the next edge of that phase without delaying START makes ΔT about 6.26 ns, after START has fallen, so the arbiters keep the old word. Taking STOP from a flop output adds its delay instead (300 ps is 12 LSB).
+     - STOP is the next edge of the selected phase, and START passes one period of delay (16 delay cells on VCF) and a replica of the select gate. The mismatch of that path is an offset of the fine stage.
+     - Step 6: the dual DLL and sampler schematic bench at three corners. Until then the rule stands in the pending row lilmatch:schematic:dual_dll.
+   * - R12. A reset in plain ngspice draws new mismatch
+     - serious
+     - A sample's lock steps, transfer run and offset bisection would each see other devices, so a 6 ps arbiter spread could bisect to about 4.3 ps and pass. In plain ngspice with the kit's tt_mm section and a fixed rndseed, three extracted delay cells at tt moved by 10.5 ps between a first run, a run after reset and a run after alterparam and reset.
+     - Mismatch benches run under signoff, which keeps a sample's mismatch across alterparam and reset, and each prints the change of one delay between identical runs of a sample. A deck run outside signoff uses no reset within a sample.
+     - The row target_repeat_ps of signoff/vdl_fine.toml (benches/repeat.sp, three samples at tt, at most 0.01 ps), which gave 0.0003 ps on two samples with ``signoff sim``. tests/test_repeat.py runs the same deck in plain ngspice with tt_mm and requires more than 0.01 ps, so the figure is shown able to fail. Steps 3 and 4 add repeat_ps to the delay-cell, arbiter and transfer_mc mismatch benches.
