@@ -20,8 +20,14 @@ build: $(STAMP)
 test: build
 	$(PYTHON) -m pytest -v tests
 
+CONFIGS := vdl_fine primitives
+
 signoff: build
-	signoff run signoff/vdl_fine.toml
+	@for config in $(CONFIGS); do \
+	  start=$$(date +%s); \
+	  signoff run signoff/$$config.toml || exit 1; \
+	  echo "signoff: $$config took $$(( $$(date +%s) - start )) s"; \
+	done
 
 check: test signoff
 
