@@ -42,6 +42,65 @@ class Mos:
                    self.w, self.l, self.nf, self.role)
 
 
+def _mapped(prefix, nets, name):
+    return nets.get(name, f"{prefix}/{name}" if name not in ("VDD", "VSS") else name)
+
+
+@dataclass(frozen=True)
+class Bipolar:
+    """One fixed-layout bipolar device of a cell, by terminal nets."""
+
+    name: str
+    kind: str
+    emitter: str
+    c: str
+    b: str
+    e: str
+    role: str = ""
+
+    @property
+    def terminals(self):
+        return (self.c, self.b, self.e)
+
+    @property
+    def model(self) -> str:
+        return kitfacts.BIPOLARS[self.kind].model(self.emitter)
+
+    def renamed(self, prefix: str, nets: dict) -> "Bipolar":
+        c, b, e = (_mapped(prefix, nets, net) for net in self.terminals)
+        return Bipolar(f"{prefix}/{self.name}", self.kind, self.emitter, c, b, e, self.role)
+
+
+@dataclass(frozen=True)
+class Resistor:
+    """One poly resistor strip of a cell: two ends and the body terminal under it."""
+
+    name: str
+    kind: str
+    variant: str
+    a: str
+    b: str
+    body: str
+    l: float
+    role: str = ""
+
+    @property
+    def terminals(self):
+        return (self.a, self.b, self.body)
+
+    @property
+    def model(self) -> str:
+        return kitfacts.RESISTORS[self.kind].model(self.variant)
+
+    @property
+    def w(self) -> float:
+        return kitfacts.RESISTORS[self.kind].widths[self.variant]
+
+    def renamed(self, prefix: str, nets: dict) -> "Resistor":
+        a, b, body = (_mapped(prefix, nets, net) for net in self.terminals)
+        return Resistor(f"{prefix}/{self.name}", self.kind, self.variant, a, b, body, self.l, self.role)
+
+
 @dataclass
 class Instance:
     """A subcell placed in a cell, with its ports tied to the cell's nets."""
@@ -65,6 +124,22 @@ class Circuit:
         if any(device.name == name for device in self.devices):
             raise ValueError(f"{self.name}: device {name} is defined twice")
         self.devices.append(Mos(name, kind, d, g, s, w, l, nf, role))
+        return self.devices[-1]
+
+    def _unique(self, name):
+        if any(device.name == name for device in self.devices):
+            raise ValueError(f"{self.name}: device {name} is defined twice")
+
+    def add_bipolar(self, name, kind, emitter, c, b, e, role=""):
+        kitfacts.check_bipolar(kind, emitter)
+        self._unique(name)
+        self.devices.append(Bipolar(name, kind, emitter, c, b, e, role))
+        return self.devices[-1]
+
+    def add_resistor(self, name, kind, variant, a, b, body, l, role=""):
+        kitfacts.check_resistor(kind, variant, l)
+        self._unique(name)
+        self.devices.append(Resistor(name, kind, variant, a, b, body, l, role))
         return self.devices[-1]
 
     def place(self, name, cell, **nets):
@@ -94,7 +169,7 @@ class Circuit:
     def nets(self):
         names = set(self.ports)
         for device in self.flat():
-            names.update((device.d, device.g, device.s))
+            names.update(getattr(device, "terminals", None) or (device.d, device.g, device.s))
         return names
 
     def check_names(self):

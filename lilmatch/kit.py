@@ -37,6 +37,8 @@ LAYERS = {
     "psdm": (94, 20),
     "npc": (95, 20),
     "areaid_sc": (81, 4),
+    "pnp_id": (82, 44),
+    "urpm": (79, 20),
     "boundary": (235, 4),
 }
 
@@ -88,6 +90,71 @@ DEVICES = {
     "nfet_01v8": DeviceKind("nfet_01v8", "n", "sky130_fd_pr__nfet_01v8", 0.42, 0.15, body="VSS"),
     "pfet_01v8": DeviceKind("pfet_01v8", "p", "sky130_fd_pr__pfet_01v8", 0.42, 0.15, body="VDD"),
 }
+
+
+@dataclass(frozen=True)
+class BipolarKind:
+    """A fixed-layout bipolar device of the kit, by the emitter sizes it is drawn at."""
+
+    name: str
+    polarity: str
+    emitters: tuple
+
+    def model(self, emitter: str) -> str:
+        return f"sky130_fd_pr__{self.name}_{emitter}"
+
+
+@dataclass(frozen=True)
+class ResistorKind:
+    """A poly resistor of the kit: one generator per width variant, length chosen."""
+
+    name: str
+    widths: dict            # variant name: body width (um)
+    l_min: float
+    l_max: float = 100.0
+
+    def model(self, variant: str) -> str:
+        return f"sky130_fd_pr__{self.name}_{variant}"
+
+
+BIPOLARS = {
+    "pnp_05v5": BipolarKind("pnp_05v5", "p", ("W0p68L0p68", "W3p40L3p40")),
+}
+
+RESISTORS = {
+    "res_xhigh_po": ResistorKind("res_xhigh_po", {"0p35": 0.35, "0p69": 0.69, "1p41": 1.41, "2p85": 2.85,
+                                                  "5p73": 5.73}, l_min=0.5),
+}
+
+
+def check_bipolar(kind: str, emitter: str) -> BipolarKind:
+    """Refuse a bipolar device or emitter size that the kit does not draw; return the kind."""
+    if kind not in BIPOLARS:
+        raise KitError(f"device: unknown device '{kind}' (known bipolar: {', '.join(BIPOLARS)})")
+    dev = BIPOLARS[kind]
+    if emitter not in dev.emitters:
+        raise KitError(f"emitter.size: {kind} has no emitter '{emitter}' in the kit "
+                       f"(the kit draws {', '.join(dev.emitters)})")
+    return dev
+
+
+def check_resistor(kind: str, variant: str, l: float) -> ResistorKind:
+    """Refuse an illegal resistor before anything is drawn; return the kind."""
+    if kind not in RESISTORS:
+        raise KitError(f"device: unknown device '{kind}' (known resistors: {', '.join(RESISTORS)})")
+    dev = RESISTORS[kind]
+    if variant not in dev.widths:
+        raise KitError(f"variant: {kind} has no width variant '{variant}' (the kit has {', '.join(dev.widths)})")
+    if not isinstance(l, (int, float)) or isinstance(l, bool) or l != l:
+        raise KitError(f"l.value: {kind} l must be a number, got {l!r}")
+    if not on_grid(l):
+        raise KitError(f"grid: {kind} l={l} um is off the {RULES['grid']} um grid")
+    if l < dev.l_min:
+        raise KitError(f"l.min: {kind} length {l} um is under the kit's minimum {dev.l_min} um")
+    if l > dev.l_max:
+        raise KitError(f"l.max: {kind} length {l} um is over the generator's range {dev.l_max} um")
+    return dev
+
 
 KITS = ("sky130A",)
 

@@ -1,14 +1,26 @@
 """SPICE writer: a cell's schematic from its intent."""
 
 from lilmatch import kit as kitfacts
-from lilmatch.circuit import SD_EXTENT
+from lilmatch.circuit import SD_EXTENT, Bipolar, Resistor
 
 
 def _num(value: float) -> str:
     return f"{value:.6g}"
 
 
+def bipolar_line(device) -> str:
+    return f"X{device.name} {device.c} {device.b} {device.e} {device.model}"
+
+
+def resistor_line(device) -> str:
+    return f"X{device.name} {device.a} {device.b} {device.body} {device.model} l={_num(device.l)}"
+
+
 def device_line(device) -> str:
+    if isinstance(device, Bipolar):
+        return bipolar_line(device)
+    if isinstance(device, Resistor):
+        return resistor_line(device)
     model = kitfacts.DEVICES[device.kind].model
     width = device.w * device.nf
     area = SD_EXTENT * device.w
