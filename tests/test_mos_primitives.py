@@ -321,7 +321,7 @@ def run_bench(folder, deck, netlists, edits=()):
     return figures, result.stdout + result.stderr
 
 
-PAIRS = ["pair_n_abba", "pair_n_inter", "pair_p_abba", "pair_p_inter"]
+PAIRS = ["pair_n_abba", "pair_n_inter", "pair_p_abba", "pair_p_inter", "mos_array_s", "mos_array_l"]
 
 
 @pytest.mark.parametrize("shift_uv", [30, -30])
@@ -332,9 +332,9 @@ def test_offset_bench_finds_put_in_offset(built, tmp_path, shift_uv):
     figures, output = run_bench(tmp_path, "pair_offset.sp", netlists, edits)
     log(f"GA shifted by {shift_uv} uV: {figures.get('offset_uv')}")
     values = [float(value) for value in figures.get("offset_uv", [])]
-    assert len(values) == 4, output[-2000:]
+    assert len(values) == len(PAIRS), output[-2000:]
     assert values[0] == pytest.approx(-shift_uv, abs=0.05)
-    assert values[1:] == pytest.approx([0, 0, 0], abs=0.05)
+    assert values[1:] == pytest.approx([0] * (len(PAIRS) - 1), abs=0.05)
 
 
 def test_offset_bench_prints_no_figure_outside_its_sweep(built, tmp_path):
