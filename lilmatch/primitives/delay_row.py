@@ -1,3 +1,246 @@
-"""delay_row primitive."""
+"""Delay-cell row with end dummies and shielded control nets."""
 
-CELLS = {}
+import tempfile
+from pathlib import Path
+
+import klayout.db as db
+
+from lilmatch import kit as kitfacts
+from lilmatch.cells import delay_cell
+from lilmatch.circuit import Circuit
+from lilmatch.layout import RowBuilder, expectations
+from lilmatch.primitives import Built, PrimitiveError
+from lilmatch.primitives.draw import Canvas
+
+CELL = "delay_cell"
+
+# Control bus over the n row (um, from the VSS rail's centre line): shield, VC, shield, VP, shield
+LINE_WIDTH = 0.4
+BUS = (("VSS", 0.0), ("VC", 0.7), ("VSS", 1.4), ("VP", 2.1), ("VSS", 2.8))
+
+# Shield frame past the row's outer cell edges
+STRAP_OUTSET = 0.6
+STRAP_WIDTH = 0.4
+BUS_OUTSET = 0.3
+
+# Via stack pads
+MET2_PAD = (0.3, 0.4)        # across and along a stub
+MET2_TIE = 0.4               # square pad under a via1 and via2 stack
+MET3_PAD = 0.4
+DROP_WIDTH = 0.3
+
+# Shield ties onto the VSS rail, from each cell's origin
+TIE_X = (4.0, 25.0)
+
+
+def _um(box, dbu):
+    return (box.left * dbu, box.bottom * dbu, box.right * dbu, box.top * dbu)
+
+
+class _Ports:
+    """Where the row reaches a built delay cell's nets: its met2 stubs, in cell coordinates."""
+
+    def __init__(self, cell_layout):
+        layout, top = cell_layout.layout, cell_layout.cell
+        self.dbu = layout.dbu
+        self.met1 = db.Region(top.shapes(layout.find_layer(*kitfacts.LAYERS["met1"]))).merged()
+        self.via1 = db.Region(top.shapes(layout.find_layer(*kitfacts.LAYERS["via1"])))
+        self.met2 = db.Region(top.shapes(layout.find_layer(*kitfacts.LAYERS["met2"]))).merged()
+        self.ports = cell_layout.ports
+        self.bbox = _um(top.bbox(), self.dbu)
+
+    def stubs(self, net):
+        x, y = self.ports[net]
+        point = db.Box(round(x / self.dbu) - 1, round(y / self.dbu) - 1, round(x / self.dbu) + 1,
+                       round(y / self.dbu) + 1)
+        track = self.met1.interacting(db.Region(point))
+        vias = self.via1.overlapping(track)
+        return [_um(p.bbox(), self.dbu) for p in self.met2.overlapping(vias).each()]
+
+    def clear_below(self, stub, bottom):
+        """True when a drop from STUB down to BOTTOM keeps met2 spacing to the cell's other met2."""
+        x = (stub[0] + stub[2]) / 2
+        space = kitfacts.RULES["met2.space"] + 0.05
+        path = db.Region(db.DBox(x - DROP_WIDTH / 2 - space, bottom - space, x + DROP_WIDTH / 2 + space,
+                                 stub[1]).to_itype(self.dbu))
+        own = db.Region(db.DBox(*stub).to_itype(self.dbu))
+        return (path & (self.met2 - own)).is_empty()
+
+
+def _built_cell(cache_dir, work):
+    """Build the delay cell as lilmatch.build does; return its layout, expectations and GDS path."""
+    circuit = delay_cell.circuit()
+    n_row, p_row = delay_cell.floorplan(circuit)
+    cell = RowBuilder(CELL, circuit, n_row, p_row, cache_dir).build()
+    path = Path(work) / f"{CELL}.gds"
+    cell.write(path)
+    return circuit, cell, expectations(cell), path
+
+
+def _check_stages(stages):
+    if isinstance(stages, bool) or not isinstance(stages, int):
+        raise PrimitiveError(f"stages.type: the stage count must be an integer, got {stages!r}")
+    if stages < 2:
+        raise PrimitiveError(f"stages.min: a row needs at least 2 stages, got {stages}")
+
+
+def _intent(name, stages, cell_circuit, taps):
+    circuit = Circuit(name, ["IN", "OUT"] + taps + ["VC", "VP", "VDD", "VSS"])
+    supplies = {"VC": "VC", "VP": "VP", "VDD": "VDD", "VSS": "VSS"}
+    circuit.place("DL", cell_circuit, IN="VSS", OUT="DL_OUT", **supplies)
+    for stage in range(stages):
+        inp = "IN" if stage == 0 else taps[stage - 1]
+        out = "OUT" if stage == stages - 1 else taps[stage]
+        circuit.place(f"S{stage}", cell_circuit, IN=inp, OUT=out, **supplies)
+    circuit.place("DR", cell_circuit, IN="VSS", OUT="DR_OUT", **supplies)
+    return circuit
+
+
+def delay_row(stages, cache_dir=None):
+    """STAGES delay cells in one row, IN to OUT, with a tied-off end dummy at each end."""
+    _check_stages(stages)
+    name = f"delay_row_{stages}"
+    taps = [f"T{stage}" for stage in range(stages - 1)]
+    with tempfile.TemporaryDirectory(prefix="delay_row_") as work:
+        cache_dir = cache_dir or Path(work) / "devices"
+        cell_circuit, cell_layout, cell_expect, cell_gds = _built_cell(cache_dir, work)
+        circuit = _intent(name, stages, cell_circuit, taps)
+        canvas = Canvas(name)
+        sub = canvas.read_cell(cell_gds, CELL)
+    ports = _Ports(cell_layout)
+
+    # Drop the cell's own labels, so only the row's labels name nets
+    for layer in ("met1_label", "met1_pin", "met2_label", "met2_pin", "li_label", "li_pin"):
+        sub.shapes(canvas.layer(layer)).clear()
+
+    # Pick the stubs: IN low on the n side, OUT overlapping it, control stubs with a clear way down
+    vss_y = ports.ports["VSS"][1]
+    vdd_y = ports.ports["VDD"][1]
+    bus = {net: vss_y + offset for net, offset in BUS if net != "VSS"}
+    shields = [vss_y + offset for net, offset in BUS if net == "VSS"]
+    in_stub = min(ports.stubs("IN"), key=lambda s: s[1])
+
+    def overlap(stub):
+        return min(stub[3], in_stub[3]) - max(stub[1], in_stub[1])
+
+    out_stub = max((s for s in ports.stubs("OUT") if s[0] != in_stub[0]), key=overlap)
+    if overlap(out_stub) < MET2_PAD[1] + 0.2:
+        raise PrimitiveError(f"{CELL}: OUT and IN stubs share no height for a met3 hop")
+    hop_y = kitfacts.snap((max(out_stub[1], in_stub[1]) + min(out_stub[3], in_stub[3])) / 2)
+    drops = {}
+    for net in ("VC", "VP"):
+        clear = [s for s in ports.stubs(net) if ports.clear_below(s, bus[net] - MET2_PAD[1] / 2)]
+        if not clear:
+            raise PrimitiveError(f"{CELL}: no {net} stub has a clear met2 way down to the control bus")
+        drops[net] = max(clear, key=lambda s: s[0])
+    if not ports.clear_below(in_stub, vss_y - MET2_TIE / 2):
+        raise PrimitiveError(f"{CELL}: the IN stub has no clear met2 way down to the VSS rail")
+    x_in = (in_stub[0] + in_stub[2]) / 2
+    x_out = (out_stub[0] + out_stub[2]) / 2
+
+    # Place the cells by abutment, translation only
+    pitch = kitfacts.snap(ports.bbox[2] - ports.bbox[0])
+    count = stages + 2
+    origins = [round(index * pitch, 4) for index in range(count)]
+    for x in origins:
+        canvas.place(sub, x, 0.0)
+    left, right = ports.bbox[0], origins[-1] + ports.bbox[2]
+
+    # Draw the control bus and its shield frame on met3
+    frame = (left - STRAP_OUTSET - STRAP_WIDTH, right + STRAP_OUTSET + STRAP_WIDTH)
+    half = LINE_WIDTH / 2
+    for y in shields:
+        canvas.rect("met3", frame[0], y - half, frame[1], y + half)
+    for x1 in (frame[0], right + STRAP_OUTSET):
+        canvas.rect("met3", x1, shields[0] - half, x1 + STRAP_WIDTH, shields[-1] + half)
+    for net in ("VC", "VP"):
+        canvas.rect("met3", left - BUS_OUTSET, bus[net] - half, right + BUS_OUTSET, bus[net] + half)
+
+    def via_stack(x, y, pad, lower=True):
+        """Met2 pad with a via2 to met3, and a via1 to met1 when LOWER."""
+        canvas.rect("met2", x - pad[0] / 2, y - pad[1] / 2, x + pad[0] / 2, y + pad[1] / 2)
+        canvas.via2(x, y)
+        canvas.square("met3", x, y, MET3_PAD)
+        if lower:
+            canvas.via1(x, y)
+
+    for index, x0 in enumerate(origins):
+        # Tie the shields to the VSS rail
+        for x in TIE_X:
+            via_stack(x0 + x, vss_y, (MET2_TIE, MET2_TIE))
+
+        # Drop each control net to its stub
+        for net, stub in drops.items():
+            x = x0 + (stub[0] + stub[2]) / 2
+            y = bus[net]
+            canvas.rect("met2", x - DROP_WIDTH / 2, y - MET2_PAD[1] / 2, x + DROP_WIDTH / 2, stub[1] + 0.1)
+            via_stack(x, y, MET2_PAD, lower=False)
+
+        # Tie an end dummy's input to the VSS rail
+        if index in (0, count - 1):
+            canvas.rect("met2", x0 + x_in - DROP_WIDTH / 2, vss_y - MET2_TIE / 2, x0 + x_in + DROP_WIDTH / 2,
+                        in_stub[1] + 0.1)
+            canvas.rect("met2", x0 + x_in - MET2_TIE / 2, vss_y - MET2_TIE / 2, x0 + x_in + MET2_TIE / 2,
+                        vss_y + MET2_TIE / 2)
+            canvas.via1(x0 + x_in, vss_y)
+
+        # Hop from this cell's OUT to the next cell's IN on met3
+        # Draw the hops beside the end dummies too, with no via on the dummy, so IN and OUT carry the same wire
+        if index < count - 1:
+            next_x = origins[index + 1] + x_in
+            if index > 0:
+                via_stack(x0 + x_out, hop_y, MET2_PAD, lower=False)
+            if index < count - 2:
+                via_stack(next_x, hop_y, MET2_PAD, lower=False)
+            canvas.rect("met3", x0 + x_out - MET3_PAD / 2, hop_y - half, next_x + MET3_PAD / 2, hop_y + half)
+
+    # Label the ports
+    first, last = origins[1], origins[count - 2]
+    at = {"IN": (first + x_in, hop_y), "OUT": (last + x_out, hop_y)}
+    at.update({tap: (origins[stage + 1] + x_out, hop_y) for stage, tap in enumerate(taps)})
+    for net, stub in drops.items():
+        at[net] = (origins[0] + (stub[0] + stub[2]) / 2, (bus[net] + stub[1]) / 2)
+    for net, (x, y) in at.items():
+        canvas.label(net, x, y, "met2")
+    canvas.label("VSS", left + 0.5, vss_y, "met1")
+    canvas.label("VDD", left + 0.5, vdd_y, "met1")
+
+    ports = {net: [round(x, 4), round(y, 4), "met2"] for net, (x, y) in at.items()}
+    ports["VSS"] = [round(left + 0.5, 4), round(vss_y, 4), "met1"]
+    ports["VDD"] = [round(left + 0.5, 4), round(vdd_y, 4), "met1"]
+    ports = {port: ports[port] for port in circuit.ports}
+    expect = _expectations(name, ports, cell_expect, origins, pitch, (left, right))
+    return Built(name, circuit, canvas, expect)
+
+
+def _expectations(name, ports, cell_expect, origins, pitch, span):
+    # List the devices of every instance, rings offset to where it sits
+    instances = ["DL"] + [f"S{stage}" for stage in range(len(origins) - 2)] + ["DR"]
+    devices = []
+    for instance, x0 in zip(instances, origins):
+        for device in cell_expect["devices"]:
+            ring = device["ring"]
+            devices.append(dict(device, name=f"{instance}/{device['name']}",
+                                ring=[round(ring[0] + x0, 4), ring[1], round(ring[2] + x0, 4), ring[3]]))
+    cell_in = cell_expect["ports"]["IN"]
+    return {
+        "cell": name,
+        "ports": ports,
+        "devices": devices,
+        "pairs": [],
+        "rows": [{
+            "name": "line", "cell": CELL, "count": len(origins), "origin": [origins[0], 0.0],
+            "pitch": pitch, "orientation": "R0",
+            "tie": {"point": [cell_in[0], cell_in[1]], "layer": cell_in[2], "net": "VSS"},
+        }],
+        "shields": {
+            "layer": "met3", "ground": "VSS", "nets": ["VC", "VP"],
+            "span": [round(span[0], 4), round(span[1], 4)],
+        },
+    }
+
+
+CELLS = {
+    "delay_row_4": lambda cache_dir: delay_row(4, cache_dir),
+    "delay_row_18": lambda cache_dir: delay_row(18, cache_dir),
+}
