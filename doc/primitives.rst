@@ -162,4 +162,4 @@ The first inner stage carries the shape of the edge that enters the row. When th
 Run time
 --------
 
-On eight cores the whole configuration took 37 s in the run above, with its checks side by side: DRC took 19 s, LVS 7 s, PEX 6 s and the five benches 37 s at their three corners. On one core the delay_row bench takes 23 to 36 s per corner, and each of the other benches takes less than a second.
+On eight cores the whole configuration took 37 s in the run above, with its checks side by side: DRC took 19 s, LVS 7 s, PEX 6 s and the five benches 37 s at their three corners. On one core (``taskset -c 5 signoff sim signoff/primitives.toml delay_row --corner C`` on commit 2d37ae3) the delay_row bench took 31 s at tt, 33 s at ss and 32 s at ff, extraction included. Each of the other benches simulates in less than a second. ``.ci/run`` on a clean clone of commit 2d37ae3 took 441 s on eight cores and 623 s on two (``taskset -c 0,1``), of which signoff/primitives.toml took 38 s and 69 s.
