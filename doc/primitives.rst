@@ -47,7 +47,7 @@ The pnp array places nine kit pnp_05v5 devices at the generator's own pitch, the
 
 The delay-cell row abuts the delay_cell layout by translation, with an end dummy at each end whose input is tied to VSS. VC and VP run along the whole row on met3 between VSS shield lines (from the bottom VSS, VC, VSS, VP, VSS), with a drop to every cell. Each cell's output reaches the next cell's input by a short met3 wire, and both end dummies carry the same wire with the via left off, so the first and last real cells see the same wiring as the inner ones.
 
-A guard ring is a closed tap ring drawn by lilmatch itself: p+ tap with licon at 0.34 µm, mcon at 0.36 µm (the kit's closest mcon pitch), and li and met1 over the whole ring. The n-well kind puts its n+ tap in an n-well that also covers the ring's inside. The deep-n-well kind covers the inside with deep n-well, draws an n-well ring over the deep n-well's edge tied to VDD, and draws a p-tap ring inside it tied to VSS. Each ring cell encloses one small device with its drain and gate on ports D and G, because signoff's LVS refuses a schematic with no device and a cell whose only net is the substrate extracts no wiring capacitance.
+A guard ring is a closed tap ring drawn by lilmatch itself, with licon at 0.34 µm, mcon at 0.36 µm (the kit's closest mcon pitch), and li and met1 over the whole ring. The p-tap kind is a p+ tap on the substrate. The n-well kind puts an n+ tap in an n-well that also covers the ring's inside. The deep-n-well kind covers the inside with deep n-well, draws an n-well ring over the deep n-well's edge tied to VDD, and draws a p-tap ring inside it tied to VSS. Each ring cell encloses one small device with its drain and gate on ports D and G, because signoff's LVS refuses a schematic with no device and a cell whose only net is the substrate extracts no wiring capacitance.
 
 Rule report
 -----------
