@@ -197,8 +197,7 @@ def test_missing_dummy_fails(built, tmp_path, cell, end):
 def _metal(layout, top, net, expect):
     x, y, layer = expect["ports"][net]
     flat = check.Flat(layout, top)
-    point = db.Point(round(x / layout.dbu), round(y / layout.dbu))
-    return wires.trace(flat, layer, point)["met1"].area() * layout.dbu ** 2
+    return wires.trace(flat, x, y, layer)["met1"].area() * layout.dbu ** 2
 
 
 def _shorten_stub(layout, top, box, cut):

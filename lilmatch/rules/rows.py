@@ -3,7 +3,8 @@
 import klayout.db as db
 
 from lilmatch.check import GRID_UM, SLACK, InputError, _fmt, _number
-from lilmatch.rules.shields import METALS, trace
+from lilmatch.rules.shields import METALS
+from lilmatch.rules.wires import trace
 
 ORIENTATIONS = ("R0", "R90", "R180", "R270", "M0", "M45", "M90", "M135")
 PITCH_TOLERANCE_UM = GRID_UM / 2

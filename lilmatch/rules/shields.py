@@ -3,27 +3,11 @@
 import klayout.db as db
 
 from lilmatch.check import SLACK, InputError, _fmt, _number
+from lilmatch.rules.wires import trace
 
 GAP_MAX_UM = 0.5          # control line edge to shield edge, on each side
 SEARCH_UM = 2.0           # how far from a line a shield is looked for, so a gap past the limit is measured
 METALS = ("met1", "met2", "met3")
-STACK = ("met1", "via1", "met2", "via2", "met3")
-
-
-def trace(flat, x, y, layer):
-    """Metal of the net drawn at (x, y) on LAYER, {layer: region} over met1 to met3 and their vias."""
-    point = db.Box(round(x / flat.dbu) - 1, round(y / flat.dbu) - 1, round(x / flat.dbu) + 1, round(y / flat.dbu) + 1)
-    net = {name: db.Region() for name in STACK}
-    net[layer] = flat.region(layer).interacting(db.Region(point))
-    sizes = None
-    while sizes != [net[name].count() for name in STACK]:
-        sizes = [net[name].count() for name in STACK]
-        for lower, upper in zip(STACK, STACK[1:]):
-            net[upper] += flat.region(upper).overlapping(net[lower])
-            net[lower] += flat.region(lower).overlapping(net[upper])
-            net[upper] = net[upper].merged()
-            net[lower] = net[lower].merged()
-    return net
 
 
 # Section: {"layer": metal of the lines, "ground": shield net, "nets": [control nets],

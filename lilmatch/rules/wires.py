@@ -38,21 +38,18 @@ def labels(flat):
     return found
 
 
-def trace(flat, layer, point):
-    """The net's merged pieces on every layer of CHAIN, grown from the piece of LAYER under POINT."""
-    probe = db.Region(db.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1))
+def trace(flat, x, y, layer):
+    """The net drawn at (x, y) um on LAYER, as its merged pieces {layer: region} on every layer of CHAIN."""
+    probe = db.Region(db.Box(round(x / flat.dbu) - 1, round(y / flat.dbu) - 1,
+                             round(x / flat.dbu) + 1, round(y / flat.dbu) + 1))
     net = {name: db.Region() for name in CHAIN}
     net[layer] = flat.region(layer).interacting(probe)
-    if net[layer].is_empty():
-        return None
-    size = -1
-    while size != sum(region.count() for region in net.values()):
-        size = sum(region.count() for region in net.values())
+    sizes = None
+    while sizes != [net[name].count() for name in CHAIN]:
+        sizes = [net[name].count() for name in CHAIN]
         for lower, upper in zip(CHAIN, CHAIN[1:]):
-            net[upper] = net[upper] + flat.region(upper).interacting(net[lower])
-            net[lower] = net[lower] + flat.region(lower).interacting(net[upper])
-            net[upper] = net[upper].merged()
-            net[lower] = net[lower].merged()
+            net[upper] = (net[upper] + flat.region(upper).overlapping(net[lower])).merged()
+            net[lower] = (net[lower] + flat.region(lower).overlapping(net[upper])).merged()
     return net
 
 
@@ -63,8 +60,11 @@ def check(report, flat, expect, owned):
         areas, trouble = {}, []
         for net in group["nets"]:
             found = texts.get(net)
-            traced = trace(flat, *found[0]) if found else None
-            if traced is None:
+            traced = None
+            if found:
+                layer, point = found[0]
+                traced = trace(flat, flat.um(point.x), flat.um(point.y), layer)
+            if traced is None or traced[layer].is_empty():
                 trouble.append(f"{net}: {'no label' if not found else 'label not on metal'}")
                 continue
             areas[net] = {layer: traced[layer].area() * flat.dbu ** 2 for layer in METALS}
