@@ -6,7 +6,7 @@ Repeatability of one mismatch sample across reset and alterparam
 * Parameters
 * Hold the control near the fast line's lock at tt
 .param vdd=1.8
-.param vc=1.0
+.param vc=0.9
 
 * Sources
 vsupply vdd 0 {vdd}
@@ -29,7 +29,7 @@ xb3 t3 b3 vdd vss tap_buffer
 set num_threads=1
 
 * Measure three stages, then again after reset, then after alterparam and reset
-tran 4p 4.5n
+tran 4p 5n
 let mid = v(vdd)[0] / 2
 set half = $&mid
 meas tran rise0 trig v(t0) val=$half rise=1 targ v(t3) val=$half rise=1
@@ -37,14 +37,14 @@ meas tran fall0 trig v(t0) val=$half fall=1 targ v(t3) val=$half fall=1
 set rise0 = $&rise0
 set fall0 = $&fall0
 reset
-tran 4p 4.5n
+tran 4p 5n
 meas tran rise1 trig v(t0) val=$half rise=1 targ v(t3) val=$half rise=1
 meas tran fall1 trig v(t0) val=$half fall=1 targ v(t3) val=$half fall=1
 set rise1 = $&rise1
 set fall1 = $&fall1
-alterparam vc=1.0
+alterparam vc=0.9
 reset
-tran 4p 4.5n
+tran 4p 5n
 meas tran rise2 trig v(t0) val=$half rise=1 targ v(t3) val=$half rise=1
 meas tran fall2 trig v(t0) val=$half fall=1 targ v(t3) val=$half fall=1
 

@@ -9,9 +9,9 @@ Replica lines of the VDL fine stage, locked by a secant search on VCF and VCS
 .option reltol=1e-4
 
 * Parameters
-* Start from the sizing's predicted vc_fast and vc_slow at tt
+* Start from the tt lock of the present sizes (characterisation document)
 .param vdd=1.8
-.param vcf=0.835 vcs=0.825
+.param vcf=0.922 vcs=0.909
 
 * Sources
 vsupply vdd 0 {vdd}

@@ -98,13 +98,19 @@ def extracted_arbiter():
     return netlist
 
 
+class WrongDecisions(AssertionError):
+    """Decisions taken the wrong way, as opposed to a run that could not be made."""
+
+
 # At ss cold the extracted arbiter takes some of the 1 ps leads the wrong way: its offset there
 # is about 1 ps. This case stays in as a listed miss until the arbiter is resized for it.
-SS_COLD_MISS = pytest.mark.xfail(strict=True, reason="listed miss: 1 ps leads at ss cold, offset about 1 ps")
+SS_COLD_MISS = pytest.mark.xfail(strict=True, raises=WrongDecisions,
+                                 reason="listed miss: 1 ps leads at ss cold, offset about 1 ps")
 
 
 @pytest.mark.parametrize("corner", [
     "tt", pytest.param("ss_1v7_cold", marks=SS_COLD_MISS), "ss_1v7_hot", "ff_1v9_cold", "ff_1v9_hot"])
 def test_extracted_decides_from_either_state(tmp_path, extracted_arbiter, corner):
     wrong = wrong_decisions(tmp_path, extracted_arbiter, corner)
-    assert not wrong, f"wrong decisions at {corner}: {wrong}"
+    if wrong:
+        raise WrongDecisions(f"wrong decisions at {corner}: {wrong}")

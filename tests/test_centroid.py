@@ -219,7 +219,11 @@ ARRAYS = ("pnp_array_s", "pnp_array_l")
 
 # The kit's W0p68L0p68 model has a forward emission coefficient of 1.028, so the small array's dVBE
 # lies at least 2.8% over V_T ln 8 at any current. This case stays in as a listed miss.
-SMALL_MISS = pytest.mark.xfail(strict=True, reason="listed miss: pnp_array_s dVBE 56.01 mV at tt, 0.2 uA, "
+class OutsideTolerance(AssertionError):
+    """A simulated dVBE outside its tolerance, as opposed to a run that could not be made."""
+
+
+SMALL_MISS = pytest.mark.xfail(strict=True, raises=OutsideTolerance, reason="listed miss: pnp_array_s dVBE 56.01 mV at tt, 0.2 uA, "
                                "4.1% over V_T ln 8 (model n_F 1.028); best figure 4.1% over")
 
 DECK = """* dVBE of the extracted 1:8 pnp arrays
@@ -319,4 +323,5 @@ def test_extracted_dvbe_against_thermal_voltage(simulated_dvbe, cell):
     dvbe = simulated_dvbe[cell]
     log(f"{cell}: dVBE {dvbe * 1000:.2f} mV against V_T ln 8 = {expected * 1000:.2f} mV "
         f"({(dvbe / expected - 1) * 100:+.1f}%, limit {TOLERANCE * 100:.0f}%)")
-    assert dvbe_agrees(dvbe, expected, TOLERANCE), f"{cell}: dVBE {dvbe * 1000:.2f} mV"
+    if not dvbe_agrees(dvbe, expected, TOLERANCE):
+        raise OutsideTolerance(f"{cell}: dVBE {dvbe * 1000:.2f} mV")

@@ -40,15 +40,38 @@ def test_followers_meet_their_share_at_least_minimum_size():
     assert sigma <= targets.sigma_followers
 
 
-def test_each_starving_device_meets_its_share():
+def test_each_starving_device_meets_its_share_unless_settling_holds_it():
     sizes = size_delay_cell()
     for name, sigma in starving_sigmas(sizes).items():
-        log(f"starving {name}: sigma {sigma * 1e12:.3f} ps")
-        assert sigma <= Targets().sigma_starve
+        held = any(note.startswith(f"{name} starving device held") for note in sizes.notes)
+        log(f"starving {name}: sigma {sigma * 1e12:.3f} ps, held by settling: {held}")
+        assert sigma <= Targets().sigma_starve or held
+
+
+@pytest.mark.parametrize("side", ["n", "p"])
+def test_settling_limit_just_past_the_matching_length(side):
+    kp, overdrive, avt = {"n": (sizing.KP_N, sizing.STARVE_OVERDRIVE_N, sizing.AVT_N),
+                          "p": (sizing.KP_P, sizing.STARVE_OVERDRIVE_P, sizing.AVT_P)}[side]
+    free = size_delay_cell(Targets(settle=1e-6))
+    starve = free.starve_n if side == "n" else free.starve_p
+    length = starve[1]
+    assert length == sizing.matching_length(free.current_fast, kp, overdrive, avt, Targets().slow / 2,
+                                            Targets().sigma_starve)
+
+    # Find the settling time whose longest device is exactly the matching length, then step past it
+    exact = sizing.SETTLE_FIT * (length * 1e-6) ** 2 / (kp / (sizing.COX * 1e12) * overdrive)
+    for factor, held in ((1.001, False), (0.98, True)):
+        sizes = size_delay_cell(Targets(settle=exact * factor))
+        starve = sizes.starve_n if side == "n" else sizes.starve_p
+        noted = any(note.startswith(f"{side} starving device held") for note in sizes.notes)
+        log(f"{side}: settle {exact * factor * 1e12:.1f} ps gives {starve}, held {noted}")
+        assert noted == held
+        assert (starve[1] < length) == held
+        assert starve[1] <= sizing.settle_length(kp, overdrive, exact * factor) + 1e-9 or not held
 
 
 def test_follower_budget_just_under_the_minimum_size_grows_the_followers():
-    smallest = size_delay_cell()
+    smallest = size_delay_cell(Targets(sigma_followers=1e-9))
     reached = smallest.sigma_followers
     log(f"minimum followers reach {reached * 1e12:.4f} ps")
 
@@ -68,11 +91,13 @@ def test_tighter_starving_budget_makes_larger_starving_devices():
     default = size_delay_cell()
     tight = Targets(sigma_starve=0.5e-12)
     smaller = size_delay_cell(tight)
-    for before, after in ((default.starve_n, smaller.starve_n), (default.starve_p, smaller.starve_p)):
-        log(f"starving {before} becomes {after} at 0.5 ps")
-        assert math.prod(after) > math.prod(before)
-    for sigma in starving_sigmas(smaller, tight).values():
-        assert sigma <= tight.sigma_starve
+    for name, before, after in (("n", default.starve_n, smaller.starve_n), ("p", default.starve_p, smaller.starve_p)):
+        held = any(note.startswith(f"{name} starving device held") for note in smaller.notes)
+        log(f"starving {name} {before} becomes {after} at 0.5 ps, held by settling: {held}")
+        assert math.prod(after) > math.prod(before) or (held and after == before)
+    for name, sigma in starving_sigmas(smaller, tight).items():
+        held = any(note.startswith(f"{name} starving device held") for note in smaller.notes)
+        assert sigma <= tight.sigma_starve or held
 
 
 @pytest.mark.parametrize("shares", [(0.3e-12, 0.5e-12), (0.5e-12, 0.3e-12)])
@@ -100,6 +125,7 @@ def test_fast_line_needs_more_control_than_slow_line():
     {"sigma_followers": -2.4e-12},
     {"fast": -390.625e-12},
     {"slow": 0.0},
+    {"settle": -0.25e-9},
 ])
 def test_garbled_targets_are_refused(garbled):
     log(f"targets with {garbled}")

@@ -1,0 +1,4 @@
+[model]
+sigma_stage_ps = 3.0
+draws = 2000
+seed = 7

@@ -1,0 +1,5 @@
+[model]
+sigma_stage_ps = "3.0"
+sigma_arbiter_ps = 2.5
+draws = 2000
+seed = 7
