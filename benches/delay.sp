@@ -74,13 +74,15 @@ let max_points = 14
 * Halving the 4 ps maximum step moved the four-stage delay by less than 0.1 ps (see the
 * replica bench, which uses the same cells, step and reltol)
 let time_step = 4e-12
-* Space the edges by 5 ns, so that each edge starts from a settled line
+* Space the edges by 5 ns, so that each edge starts from a settled line. At 3 ns the
+* falling edge still ran up to 0.24% faster at ff 1.9 V 85 C
 let sweep_width = 5e-9
 let vcs = vector(max_points)
 let rises = vector(max_points)
 let falls = vector(max_points)
 let points = 0
 let estimate = 400e-12
+let lost = 0
 
 * Read the supply for the crossing levels and the top of the range
 op
@@ -119,6 +121,7 @@ while points lt max_points
   echo "sweep: VC $&vc_now V, rise $&rise_ps ps, fall $&fall_ps ps a stage"
   if (rise_now le 0) or (fall_now le 0)
     echo "sweep: an edge did not reach tap 4 in the window"
+    let lost = 1
     break
   end
   let slower = rise_now
@@ -144,8 +147,8 @@ while points lt max_points
   end
 end
 
-* Check the sweep: both edges slow down at every step down in VC
-let wrong_steps = 0
+* Check the sweep: both edges slow down at every step down in VC, and none was lost
+let wrong_steps = lost
 let index = 1
 while index lt points
   if (rises[index] le rises[index - 1]) or (falls[index] le falls[index - 1])
@@ -162,6 +165,9 @@ if top_fall gt top_stage
   let top_stage = top_fall
 end
 let range_fast_margin = 1 - top_stage / t_fast
+if (top_rise le 0) or (top_fall le 0)
+  let range_fast_margin = -1
+end
 
 * Find VC at the slow end and at both targets from 1/sqrt(delay), which the square law makes
 * about linear in VC; a target the sweep did not bracket reads the range edge

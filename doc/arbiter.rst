@@ -27,7 +27,7 @@ Layout
 
 The devices of the A and B halves are placed as mirror images about the cross-coupled pairs in the middle of each row. Each cross-coupled device is split into two units, ABBA in the n row and BAAB in the p row, with a dummy at each end. The outer units of a 1-D common-centroid pair carry longer wires, so the two rows put that extra wire on opposite mutex nodes. The two tap_buffers are drawn as identical copies rather than mirror images, because the router always places a gate contact on the left of its device.
 
-After extraction (``signoff extract``, the layout of this release) the A and B nets carry:
+After extraction (``signoff extract``, the layout of this release) the A and B nets carry the capacitances below. The B input also couples 0.73 fF to the latch input rn and 0.08 fF to sn, where A has none, which makes the STOP side's next stage move with the decision (characterisation document, Tap loading).
 
 .. list-table::
    :header-rows: 1
@@ -59,7 +59,7 @@ Decisions
 
 ``tests/test_arbiter.py`` sends two conversions per transient. The first sets the latch the other way and the second must flip it, so every decision is made from the opposite state. Leads are ±1, ±25, ±100 and ±390 ps, with pulse pairs of 2.0/2.0, 3.5/2.0 and 2.0/3.5 ns, and Q is read after both pulses have fallen. The test runs the schematic at tt and the extracted arbiter at the five locked corners.
 
-The schematic makes no wrong decision at tt. The extracted arbiter makes no wrong decision at tt, ss 1.7 V 85 °C, ff 1.9 V −40 °C and ff 1.9 V 85 °C. At ss 1.7 V −40 °C it takes 4 of the 24 the wrong way, all with leads of ±1 ps, so its offset there is about 1 ps. That case is kept in the test as a listed miss.
+The schematic makes no wrong decision at tt. The extracted arbiter makes no wrong decision at tt, ss 1.7 V 85 °C, ff 1.9 V −40 °C and ff 1.9 V 85 °C. At ss 1.7 V −40 °C it takes 4 of the 24 the wrong way, all with leads of ±1 ps. That case is kept in the test as a listed miss. With the slow edges of a tap rather than these ideal ones, the offset depends on the state the last decision left, by about 8 ps at tt and 15 ps at ss 1.7 V −40 °C. The characterisation document gives the offset, its spread and the resolution time constant at every corner, and the signoff rows that hold them.
 
 An earlier layout of this release placed the B tap_buffer mirrored, used the same stack order in both NAND3 gates and ABBA in both rows. Its extracted arbiter switched only between 12 and 16 ps of lead at tt. The systematic offset budget is 2.4 ps.
 

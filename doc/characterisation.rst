@@ -1,0 +1,603 @@
+Characterisation of the central cells
+=====================================
+
+The delay cell and the arbiter are characterised on their extracted netlists before the fine stage is drawn from them, so that the fine stage is built on measured margins. Every bench below is a deck or script under ``benches/`` that ``signoff run signoff/vdl_fine.toml`` runs at the locked corners, and every figure has a project row (``target_*``) in ``signoff/vdl_fine.toml``. A row that misses stands in ``signoff/pending`` with its reason.
+
+Unless a table says otherwise, the figures come from ``signoff run signoff/vdl_fine.toml`` on commit 2529b6b (the report is ``build/signoff/vdl_fine/report.json``).
+
+Delay cell
+----------
+
+The sizing equations and the sizes are given in the delay-cell document. The cell in this release has n followers of 4.7 × 0.15 µm, p followers of 9.4 × 0.15 µm, n starving devices of 3 × 4.75 × 1.8 µm, p starving devices of 4 × 5.35 × 1.1 µm and a load twin of 1.0 and 5.0 µm. It is 658.7 µm², against the 694 µm² share of the project row target_area_delay_cell.
+
+Stage delay against VC
+~~~~~~~~~~~~~~~~~~~~~~
+
+The delay bench (``benches/delay.sp``) builds one line as the fine stage has it: a line_bias, an input dummy, 16 stages with a tap_buffer on every tap, and an output dummy. It sweeps VC down from VDD − 0.3 V in 0.1 V steps, with the edges 5 ns apart so that each starts from a settled line, and times stages 1 to 4. Stage 0 is left out because it follows a dummy whose own input is the ideal source. The sweep stops once the faster edge is past 1.2 × 415.0 ps.
+
+.. list-table:: Rising-edge stage delay (ps) against VC
+   :header-rows: 1
+
+   * - VC (V)
+     - tt
+     - ss 1.7 V −40 °C
+     - ss 1.7 V 85 °C
+     - ff 1.9 V −40 °C
+     - ff 1.9 V 85 °C
+   * - 1.6
+     -
+     -
+     -
+     - 128
+     - 163
+   * - 1.5
+     - 195
+     -
+     -
+     - 132
+     - 168
+   * - 1.4
+     - 202
+     - 264
+     - 268
+     - 138
+     - 175
+   * - 1.2
+     - 225
+     - 294
+     - 295
+     - 157
+     - 200
+   * - 1.0
+     - 298
+     - 383
+     - 365
+     - 237
+     - 295
+   * - 0.9
+     - 434
+     - 560
+     - 478
+     - 397
+     - 463
+   * - 0.8
+     - 855
+     -
+     - 829
+     - 939
+     - 894
+
+The delay falls monotonically with VC at every corner (target_range_monotonic counts the steps at which an edge did not slow down: 0 at every corner).
+
+Lock range
+~~~~~~~~~~
+
+Both targets must be reached inside the control range of 0.3 V to VDD − 0.3 V with 20% delay margin at each end. At the top of the range the slower edge must be at most 0.8 × 390.6 ps (target_range_fast, the margin 1 − t / 390.6 ps at least 0.2). At the bottom the faster edge must reach 1.2 × 415.0 ps at a VC above 0.3 V (target_range_slow, the headroom at least 0).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - VC for 390.6 ps (V)
+     - VC for 415.0 ps (V)
+     - Stage at VDD − 0.3 V (ps)
+     - Fast margin (row 0.2)
+     - VC for 498.0 ps (V)
+     - Headroom above 0.3 V
+   * - tt, 1.8 V, 27 °C
+     - 0.926
+     - 0.911
+     - 197.9
+     - 0.49
+     - 0.876
+     - 0.58
+   * - ss, 1.7 V, −40 °C
+     - 0.995
+     - 0.977
+     - 269.8
+     - 0.31
+     - 0.928
+     - 0.63
+   * - ss, 1.7 V, 85 °C
+     - 0.973
+     - 0.950
+     - 272.4
+     - 0.30
+     - 0.891
+     - 0.59
+   * - ff, 1.9 V, −40 °C
+     - 0.903
+     - 0.894
+     - 130.2
+     - 0.67
+     - 0.868
+     - 0.57
+   * - ff, 1.9 V, 85 °C
+     - 0.935
+     - 0.922
+     - 165.5
+     - 0.58
+     - 0.885
+     - 0.59
+
+The VCs for both targets are interpolated on 1/√t between sweep points, so they differ from the replica lock (delay-cell document) by up to 4 mV. The narrowest margin is at ss 1.7 V, where the fast end keeps 0.30 against 0.2.
+
+Rise and fall
+~~~~~~~~~~~~~
+
+The rising and falling stage delays from rest must agree within 2% (target_rise_fall), taken on stages 1 to 4 and interpolated to both targets. The worse of the two targets is given.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - tt
+     - ss −40 °C
+     - ss 85 °C
+     - ff −40 °C
+     - ff 85 °C
+   * - Rise against fall (%)
+     - 0.66
+     - 0.56
+     - 0.64
+     - 0.88
+     - 1.00
+
+Pulse width
+~~~~~~~~~~~
+
+Pulses of 2.0 and 3.5 ns are sent down the whole line of 18 stages at both targets, and the width at VDD/2 at the output dummy's output is compared with the width at the source (2.05 and 3.55 ns at VDD/2, because the source's 50 ps edges add half of each). The change must stay within 10% (target_pulse_width). The worst of the four runs is given.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - tt
+     - ss −40 °C
+     - ss 85 °C
+     - ff −40 °C
+     - ff 85 °C
+   * - Worst width change (%)
+     - 2.4
+     - 3.1
+     - 4.3
+     - 6.1
+     - 1.3
+   * - In that run
+     - 2.0 ns, slow line
+     - 2.0 ns, fast line
+     - 3.5 ns, fast line
+     - 2.0 ns, slow line
+     - 3.5 ns, slow line
+
+Most of the change comes from the input dummy, whose input is the source's sharp edge. At ff 1.9 V −40 °C a 2.0 ns pulse loses about 100 ps in the input dummy and 30 ps in stage 0, and the 15 stages after it move it by less than 15 ps (scratch probe of the same cells, not a sign-off run). Note that the START and STOP pins will also be driven by sharp gate edges in the fine stage.
+
+Stage-delay spread under mismatch
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The stage_mc bench (``benches/stage_mc.sp``) runs both lines at their tt lock voltages (VCF 0.922 V, VCS 0.909 V) in each of 40 fixed-seed mismatch samples. It takes the rising stage delays 1 to 15 of each line, and prints their σ about each line's own mean, pooled over both lines. Stage 0 is left out for the reason given above, and VP carries a 100 pF bench capacitor as the fine stage's decoupled VP will. Each sample also repeats its first stages after a reset and prints the change of stage 1's delay (target_stage_repeat_ps, at most 0.01 ps).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Row
+   * - Stage-delay σ, mean over 40 samples
+     - 2.45 ps
+     - target_stage_sigma, 3.0 ps
+   * - Largest repeat change
+     - 0.0005 ps
+     - target_stage_repeat_ps, 0.01 ps
+
+The stage_shares bench (``benches/stage_shares.py``, product code in ``lilmatch.shares``) splits the spread by device. In a short line of extracted cells it moves the gate of every device of one role by ±10 mV and times the probed stage, which gives each role's sensitivity. It takes each role's input-referred mismatch (σ of I_D over g_m) from 30 copies of the role's device at its operating point in the same sample. A role's share is the product, and the model σ is the root sum of squares of every role on an edge. It runs two mismatch samples at tt, and the worse sample is given.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Share
+     - Value (ps)
+     - Budget (ps)
+   * - Followers (two per edge)
+     - 2.25
+     - 2.4
+   * - n starving device
+     - 1.18
+     - 0.6
+   * - p starving device
+     - 1.18
+     - 0.6
+   * - Model σ, every role together
+     - 2.94
+     - 3.0 (printed only)
+
+The model's 2.64 to 2.94 ps lies above the 2.45 ps measured by stage_mc, because each role is counted at its worst edge and line. As a second method, the bench compares MP2's sensitivity on the rising edge with one over the slew of the internal node at VDD/2 (target_share_hand_check, between 0.667 and 1.5).
+
+Both starving devices miss their 0.6 ps shares, and both are held short by the settling of their virtual rails. A starving device in triode holds its channel charge on the rail it feeds, and the rail recovers after each edge with a time constant that grows as L². With the first layout's long devices (2.5 and 2.55 µm) the rail took about 0.85 ns, so a 2.0 ns pulse was swallowed by the line at tt. At a fixed current the delay spread of a starving device falls as 1/L, while its settling time grows as L², so the two cannot both be met at this current. The total stays within its budget because the larger followers carry their share with room.
+
+Designs tried
+~~~~~~~~~~~~~
+
+Four designs of the delay cell were run through the benches above. The first is the layout of the previous release. The figures of the first three come from ``signoff sim`` runs of the same benches on scratch builds, and the 2.0 ns figures of designs 1 and 2 are corrected to the 2.05 ns source width.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Design
+     - Starving n, p (µm)
+     - Followers n, p (µm)
+     - line_bias p over cell p
+     - Twin n, p (µm)
+     - Rise against fall, worst
+     - Pulse change, worst
+     - Stage σ (samples)
+   * - 0, previous release
+     - 2 × 4.45 × 2.5, 3 × 7.45 × 2.55
+     - 3.35, 6.7
+     - 1
+     - 2.0, 4.0
+     - 4.9% (tt)
+     - 2.0 ns pulse lost at tt, 3.5 ns −21%
+     - 3.60 ps (8)
+   * - 1
+     - 2 × 5.55 × 2.1, 3 × 5.85 × 1.35
+     - 3.35, 6.7
+     - 0.75
+     - 1.0, 5.0
+     - 1.6% (ff 85 °C)
+     - −17% (ff 85 °C)
+     - 3.04 ps (40)
+   * - 2
+     - 3 × 4.75 × 1.8, 4 × 5.35 × 1.1
+     - 4.7, 9.4
+     - 0.6
+     - 1.0, 4.0
+     - 1.0% (ff 85 °C)
+     - −13.7% (ff −40 °C)
+     - 2.45 ps (40)
+   * - 3, this release
+     - 3 × 4.75 × 1.8, 4 × 5.35 × 1.1
+     - 4.7, 9.4
+     - 1
+     - 1.0, 5.0
+     - 1.0% (ff 85 °C)
+     - 6.1% (ff −40 °C)
+     - 2.45 ps (40)
+
+Between these designs, 22 variants of the starving lengths, the line_bias ratio and the twin were probed for rise and fall at the five corners on extracted cells, outside sign-off. Shorter starving devices removed the pulse loss, larger followers brought the spread under 3 ps, and the line_bias ratio and the twin set the balance of rise and fall. A stronger p starving current (line_bias p at 0.6 of the cell's) held rise and fall within 0.5% but made the input dummy shorten a sharp-edged pulse by up to 160 ps, which design 3 cuts to about 100 ps with the 1:1 bias.
+
+Arbiter
+-------
+
+Offset, spread and resolution
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The arbiter_offset bench (``benches/arbiter_offset.sp``) drives four extracted arbiters, each through a pair of extracted delay cells at VC = 0.95 V, with 14 fF on each pin in place of the next stage (315 ps rising slew from 20% to 80% at tt, against 313 ps with a delay cell as the load). It finds each arbiter's offset at its own pins by an 11-step bisection on the source skew over ±51.2 ps (0.05 ps resolution). Two arbiters decide from Q = 0 and two from Q = 1, each preset by a first conversion. The resolution time constant τ comes from the delay of Q at two leads past the balance point.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Offset, mean (ps)
+     - From Q = 0 (ps)
+     - From Q = 1 (ps)
+     - Larger of the two (row 2.4 ps)
+     - τ (row 100 ps)
+   * - tt, 1.8 V, 27 °C
+     - 0.04
+     - −4.18
+     - 4.26
+     - 4.26
+     - 84.8
+   * - ss, 1.7 V, −40 °C
+     - −2.81
+     - −10.43
+     - 4.80
+     - 10.43
+     - 268.4
+   * - ss, 1.7 V, 85 °C
+     - 0.67
+     - −6.93
+     - 8.27
+     - 8.27
+     - 118.0
+   * - ff, 1.9 V, −40 °C
+     - −0.47
+     - −3.07
+     - 2.12
+     - 3.07
+     - 60.9
+   * - ff, 1.9 V, 85 °C
+     - 0.37
+     - −2.11
+     - 2.85
+     - 2.85
+     - 64.8
+
+A positive offset means that A must lead by that much to win. The mean offset (target_arbiter_offset, ±2.4 ps) misses only at ss 1.7 V −40 °C. Over 40 mismatch samples at tt the four arbiters' offsets spread by 8.08 ps on average (target_arbiter_sigma, 2.5 ps), 7.05 ps within one starting state, and τ stays between 82.2 and 85.8 ps. No decision was faulty in any run, and at the two ss corners 26 and 6 of the bisection's decisions settled late and were read from the mutex.
+
+The extracted arbiter's offset depends on the state its last decision left. Deciding from Q = 0 it needs B to lead by a few ps, and from Q = 1 it needs A to lead by a few ps, so each decision favours a change of state. The schematic arbiter shows about 1 ps of this, and presetting only the latch (with .ic) shows about 1.5 ps, so the extracted mutex carries the memory. target_arbiter_state_offset holds the larger of the two states' offsets to 2.4 ps.
+
+The resolution time constant misses 100 ps at both ss corners, where the cross-coupled devices sit near their threshold at the metastable point. A 1 fs lead then needs about 6.9 τ, which must fit in the roughly 1.2 ns between the last tap and the high-rank capture.
+
+As a second method, the offset at tt was compared with a plain sweep of the source skew in 0.5 ps steps on the same deck, outside sign-off, with the delay cell of design 2: the decision flipped between −4.24 and −3.73 ps from Q = 0 (bisection −3.83 ps) and between 4.09 and 4.61 ps from Q = 1 (bisection 4.20 ps).
+
+Decisions under pulses
+~~~~~~~~~~~~~~~~~~~~~~
+
+The arbiter_pulses bench (``benches/arbiter_pulses.sp``, design review R1) sends pulse pairs of 2.0/2.0, 3.5/2.0 and 2.0/3.5 ns with leads of ±1, ±25, ±100 and ±390 ps, two conversions per transient so that each decision starts from the opposite state, and reads Q after both pulses have fallen. target_arbiter_wrong holds the count of wrong decisions at 0.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - tt
+     - ss −40 °C
+     - ss 85 °C
+     - ff −40 °C
+     - ff 85 °C
+   * - Wrong decisions of 24
+     - 0
+     - 4
+     - 0
+     - 0
+     - 0
+
+At ss 1.7 V −40 °C the four wrong decisions all have leads of 1 ps, which lie inside that corner's state-dependent offset. The same four stand as a listed miss of ``tests/test_arbiter.py``.
+
+Tap loading
+~~~~~~~~~~~
+
+The tap_kick bench (``benches/tap_kick.sp``, design review R3) runs two segments of extracted cells at VC = 0.95 V, each an input dummy, stage k, stage k + 1 and an output dummy, with tap k of one segment on input A of an extracted arbiter and tap k of the other on input B. It sweeps the lead from −400 to +400 ps and prints the largest move of stage k + 1's delay on either segment and edge (target_tap_kick_ps, at most 0.1 ps). Halving its 2 ps step moved the figure by 0.0013 ps.
+
+.. list-table:: Largest move of stage k + 1 over the sweep (ps)
+   :header-rows: 1
+
+   * - Corner
+     - A side, rise
+     - A side, fall
+     - B side, rise
+     - B side, fall
+   * - tt, 1.8 V, 27 °C
+     - 0.006
+     - 0.029
+     - 0.070
+     - 0.495
+   * - ss, 1.7 V, −40 °C
+     - 0.010
+     - 0.009
+     - 0.096
+     - 0.487
+   * - ss, 1.7 V, 85 °C
+     - 0.014
+     - 0.017
+     - 0.114
+     - 0.406
+   * - ff, 1.9 V, −40 °C
+     - 0.002
+     - 0.016
+     - 0.034
+     - 0.500
+   * - ff, 1.9 V, 85 °C
+     - 0.006
+     - 0.014
+     - 0.074
+     - 0.501
+
+The A side stays within 0.03 ps, which shows that the tap_buffer does its job. The B side's falling edge moves by about 0.5 ps, because the extracted arbiter's B input wire couples to the latch inputs (0.73 fF to rn and 0.08 fF to sn, against 1e-18 F between A and ra): when the leading pulse falls first, the mutex hands its grant over and sn rises while B falls. The compact arbiter of the next step must route B away from them.
+
+Without the buffers the same sweep moves the next stage by 2.18 ps (``tests/test_tap_kick.py``, on the schematic cells at tt, with the arbiter's tap_buffers replaced by wires). That case is kept as a listed miss, because it shows why the buffers are there. The buffered schematic arbiter moves it by 0.0165 ps.
+
+Statistical edge model
+----------------------
+
+The INL yield of the fine stage depends mainly on two spreads, the stage-delay σ of the delay cell (budget 3 ps) and the time-offset σ of the arbiter (budget 2.5 ps). ``lilmatch.edge_model`` draws the 16 code edges many times from these two spreads and reports the share of curves that meet the specification's windows. Sign-off does not run the model. It gives the yield that the budgets promise, and transfer_mc measures the yield of the extracted stage.
+
+Each draw takes 16 slow and 16 fast stage delays, each normal about its nominal (t_s = 415.039 ps, t_f = 390.625 ps) with σ_stage. It also takes the two input dummies, both nominal t_f because both are biased from VCF, with the same σ, and 16 arbiter offsets, normal about the systematic offset with σ_arbiter. Code edge k, measured from the START and STOP pins, is then
+
+.. math::
+
+   e_k = (d_s - d_f) + \sum_{i=0}^{k} (t_{s,i} - t_{f,i}) + o_k
+
+The dummies and the systematic offset move every edge alike, so they change the position of code 0 but cancel in the LSB, the DNL and the end-point INL. numpy's ``default_rng`` draws the terms in a fixed order, so the same seed always gives the same curves.
+
+Transfer analysis
+~~~~~~~~~~~~~~~~~
+
+``transfer(edges)`` analyses one set of 16 edges (ps). The model uses the same arithmetic on every draw, and you can call it on edges measured by a bench. It raises ``InputError`` for a count other than 16, for a value that is not a finite number, and for edges whose LSB is not positive.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Definition
+   * - lsb_ps
+     - (e_15 − e_0) / 15
+   * - dnl_lsb
+     - largest \|DNL_k\| over k = 1 to 15, where DNL_k = (e_k − e_(k−1)) / LSB − 1
+   * - inl_max_lsb, inl_min_lsb
+     - greatest and least INL_k = (e_k − e_0) / LSB − k over k = 0 to 15
+   * - inl_in_window
+     - 1 when every INL lies within −1.5 and +1.0 LSB, both bounds included
+   * - dnl_in_window
+     - 1 when every \|DNL\| is 0.55 LSB or less
+   * - lsb_in_window
+     - 1 when the LSB lies within 20.74 and 28.06 ps
+
+The windows are held in the ``Windows`` record, whose defaults are the rows lsb, dnl, inl_high and inl_low of ``signoff/vdl_fine.limits.toml``. A test compares the two, so a change to either shows up at once. The comparisons carry no tolerance.
+
+Running the model
+~~~~~~~~~~~~~~~~~
+
+You run the model on a TOML file::
+
+   python3 -m lilmatch.edge_model tests/cases/edge_model_plan.toml
+
+A ``[model]`` table holds one model point. Each ``[[case]]`` entry is a further point that takes any key it does not set from ``[model]``, and a file with cases prints a table as well as the figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Key
+     - Unit
+     - Description
+   * - sigma_stage_ps
+     - ps
+     - σ of every stage delay, both lines and both input dummies
+   * - sigma_arbiter_ps
+     - ps
+     - σ of every arbiter's time offset
+   * - offset_ps
+     - ps
+     - systematic arbiter offset, 0 when left out
+   * - draws
+     -
+     - number of drawn curves, at least 1
+   * - seed
+     -
+     - seed of the generator, 0 or more
+   * - name
+     -
+     - case name (letters, digits and underscores), used as the prefix of its figures
+
+A missing file, text that is not TOML, a missing, unknown or non-numeric key, a negative σ or fewer than one draw ends the run with exit code 2 before anything is drawn. The figures are printed as ``name = number`` lines, prefixed by the case name when the file has cases.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Description
+   * - inl_yield
+     - share of curves with inl_in_window = 1 (the specification's inl_yield)
+   * - dnl_yield
+     - share of curves with dnl_in_window = 1
+   * - both_yield
+     - share of curves that meet both windows
+   * - inl_worst_mean_lsb, inl_worst_p99_lsb
+     - mean and 99th percentile over the draws of each curve's largest \|INL\|
+   * - dnl_worst_mean_lsb, dnl_worst_p99_lsb
+     - the same for \|DNL\|
+   * - lsb_mean_ps
+     - mean LSB of the drawn curves
+
+A run of 20,000 draws takes well under a second.
+
+Yields at the budgets
+~~~~~~~~~~~~~~~~~~~~~
+
+These figures come from ``python3 -m lilmatch.edge_model tests/cases/edge_model_plan.toml`` (20,000 draws, seed 1). The plan's column gives the yields that the architecture quotes for the same points.
+
+.. list-table::
+   :header-rows: 1
+
+   * - σ_stage (ps)
+     - σ_arbiter (ps)
+     - inl_yield
+     - Plan
+     - dnl_yield
+     - both_yield
+     - 99th percentile of worst \|INL\| (LSB)
+     - 99th percentile of worst \|DNL\| (LSB)
+   * - 3.0
+     - 2.5
+     - 0.9888
+     - 0.987
+     - 0.8206
+     - 0.8152
+     - 1.09
+     - 0.75
+   * - 3.0
+     - 4.9
+     - 0.9501
+     - 0.95
+     - 0.2617
+     - 0.2585
+     - 1.31
+     - 1.13
+   * - 4.0
+     - 4.9
+     - 0.8764
+     - 0.87
+     - 0.1592
+     - 0.1542
+     - 1.58
+     - 1.25
+
+The model agrees with the plan within 0.7 points. Over ten seeds (1 to 10) the INL yield at the three points was 0.9879, 0.9501 and 0.8736 on average, with a spread of 0.0007, 0.0015 and 0.0028.
+
+The next figures come from ``python3 -m lilmatch.edge_model tests/cases/edge_model_sweep.toml`` (20,000 draws, seed 1, σ_arbiter = 2.5 ps).
+
+.. list-table::
+   :header-rows: 1
+
+   * - σ_stage (ps)
+     - inl_yield
+     - dnl_yield
+   * - 2.0
+     - 0.9997
+     - 0.9605
+   * - 3.0
+     - 0.9888
+     - 0.8206
+   * - 3.5
+     - 0.9694
+     - 0.6953
+   * - 4.0
+     - 0.9375
+     - 0.5577
+   * - 4.5
+     - 0.8966
+     - 0.4222
+   * - 5.0
+     - 0.8461
+     - 0.3031
+
+With the arbiter at its budget, the inl_yield row (0.9) holds up to a stage-delay σ of about 4.4 ps. The DNL window is far tighter under mismatch. At the two budgets only 82% of the curves keep every \|DNL\| within 0.55 LSB, because each code width carries two stage delays and two arbiter offsets (σ of 5.5 ps, 0.23 LSB) and the window must hold for 15 codes. Note that the dnl row is held by the transfer bench at the corners, without mismatch, so dnl_yield is not a sign-off figure.
+
+Yields of the measured cells
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+These figures come from ``python3 -m lilmatch.edge_model tests/cases/edge_model_measured.toml`` (20,000 draws, seed 1), with the spreads that ``signoff run signoff/vdl_fine.toml`` measured on commit 2529b6b: σ_stage = 2.45 ps from stage_mc, and σ_arbiter = 8.08 ps from arbiter_offset (7.05 ps within one starting state).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - σ_stage (ps)
+     - σ_arbiter (ps)
+     - inl_yield
+     - dnl_yield
+   * - budget
+     - 3.0
+     - 2.5
+     - 0.9888
+     - 0.8206
+   * - measured
+     - 2.45
+     - 8.08
+     - 0.8192
+     - 0.0240
+   * - measured, within one state
+     - 2.45
+     - 7.05
+     - 0.8877
+     - 0.0599
+   * - measured cell, arbiter at budget
+     - 2.45
+     - 2.5
+     - 0.9983
+     - 0.9164
+
+The delay cell now leaves room in the INL yield (0.998 with the arbiter at its budget), but the arbiter's measured spread would bring the fine stage under the 0.9 row. The arbiter's spread and its state-dependent offset are therefore the first things the compact arbiter must fix.
+
+Checks
+~~~~~~
+
+``tests/test_edge_model.py`` runs in about 3 s. It places edges just inside and just past each window, picks the worst code from unequal values in both orders, and requires every bad input above to fail. Its hand-built edges use a 25 ps LSB, because every edge and quotient is then exact in binary, and at 24.414 ps an INL of exactly 1.0 can come out one rounding step over the bound.
+
+As a second method, the test compares the drawn variance of INL_k · LSB at 20,000 draws with a hand calculation at k = 1, 4, 7, 11 and 14, within 5%. With σ_arbiter = 0 the curve is a Brownian bridge over 15 steps, with a variance of 2 σ_stage² k (15 − k) / 15. With σ_stage = 0 it is o_k − o_0 − (k / 15)(o_15 − o_0), with a variance of σ_arbiter² (1 + (1 − k/15)² + (k/15)²). The first edge must have a variance of 4 σ_stage², which counts both dummies. The test also holds the INL yield at the three budget points within 2 points of the plan's figures.
+
+Run time of the decks
+---------------------
+
+@@RUNTIME@@
