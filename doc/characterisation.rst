@@ -3,7 +3,7 @@ Characterisation of the central cells
 
 The delay cell and the arbiter are characterised on their extracted netlists before the fine stage is drawn from them, so that the fine stage is built on measured margins. Every bench below is a deck or script under ``benches/`` that ``signoff run signoff/vdl_fine.toml`` runs at the locked corners, and every figure has a project row (``target_*``) in ``signoff/vdl_fine.toml``. A row that misses stands in ``signoff/pending`` with its reason.
 
-Unless a table says otherwise, the figures come from ``signoff run signoff/vdl_fine.toml`` on commit 2529b6b (the report is ``build/signoff/vdl_fine/report.json``).
+Unless a table says otherwise, the figures come from ``signoff run signoff/vdl_fine.toml`` on commit c154f27 (the report is ``build/signoff/vdl_fine/report.json``).
 
 Delay cell
 ----------
@@ -146,7 +146,7 @@ The rising and falling stage delays from rest must agree within 2% (target_rise_
 Pulse width
 ~~~~~~~~~~~
 
-Pulses of 2.0 and 3.5 ns are sent down the whole line of 18 stages at both targets, and the width at VDD/2 at the output dummy's output is compared with the width at the source (2.05 and 3.55 ns at VDD/2, because the source's 50 ps edges add half of each). The change must stay within 10% (target_pulse_width). The worst of the four runs is given.
+Pulses of 2.0 and 3.5 ns are sent down the whole line of 18 stages at both targets, and the width at VDD/2 at the output dummy's output is compared with the width at the source (2.05 and 3.55 ns at VDD/2, because the source's 50 ps edges add half of each). The change must stay within 10% (target_pulse_width). The worst of the four runs is given, negative where the pulse shrinks.
 
 .. list-table::
    :header-rows: 1
@@ -158,15 +158,15 @@ Pulses of 2.0 and 3.5 ns are sent down the whole line of 18 stages at both targe
      - ff −40 °C
      - ff 85 °C
    * - Worst width change (%)
-     - 2.4
-     - 3.1
-     - 4.3
-     - 6.1
-     - 1.3
+     - −2.4
+     - +3.1
+     - +4.3
+     - −6.1
+     - +1.3
    * - In that run
      - 2.0 ns, slow line
      - 2.0 ns, fast line
-     - 3.5 ns, fast line
+     - 2.0 ns, fast line
      - 2.0 ns, slow line
      - 3.5 ns, slow line
 
@@ -175,7 +175,7 @@ Most of the change comes from the input dummy, whose input is the source's sharp
 Stage-delay spread under mismatch
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The stage_mc bench (``benches/stage_mc.sp``) runs both lines at their tt lock voltages (VCF 0.922 V, VCS 0.909 V) in each of 40 fixed-seed mismatch samples. It takes the rising stage delays 1 to 15 of each line, and prints their σ about each line's own mean, pooled over both lines. Stage 0 is left out for the reason given above, and VP carries a 100 pF bench capacitor as the fine stage's decoupled VP will. Each sample also repeats its first stages after a reset and prints the change of stage 1's delay (target_stage_repeat_ps, at most 0.01 ps).
+The stage_mc bench (``benches/stage_mc.sp``) runs two lines of ten stages, with their dummies and tap buffers, at the tt lock voltages (VCF 0.922 V, VCS 0.909 V) in each of 40 fixed-seed mismatch samples. It takes the rising stage delays 1 to 9 of each line, and prints their σ about each line's own mean, pooled over both lines. Stage 0 is left out for the reason given above (it runs about 15 ps faster than the others in every sample), and VP carries a 100 pF bench capacitor as the fine stage's decoupled VP will. Each sample also repeats its first stages after a reset and prints the change of stage 1's delay (target_stage_repeat_ps, at most 0.01 ps).
 
 .. list-table::
    :header-rows: 1
@@ -184,7 +184,7 @@ The stage_mc bench (``benches/stage_mc.sp``) runs both lines at their tt lock vo
      - Value
      - Row
    * - Stage-delay σ, mean over 40 samples
-     - 2.45 ps
+     - 2.53 ps
      - target_stage_sigma, 3.0 ps
    * - Largest repeat change
      - 0.0005 ps
@@ -211,14 +211,14 @@ The stage_shares bench (``benches/stage_shares.py``, product code in ``lilmatch.
      - 2.94
      - 3.0 (printed only)
 
-The model's 2.64 to 2.94 ps lies above the 2.45 ps measured by stage_mc, because each role is counted at its worst edge and line. As a second method, the bench compares MP2's sensitivity on the rising edge with one over the slew of the internal node at VDD/2 (target_share_hand_check, between 0.667 and 1.5).
+The model's 2.64 to 2.94 ps lies above the 2.53 ps measured by stage_mc, because each role is counted at its worst edge and line. As a second method, the bench compares MP2's sensitivity on the rising edge with one over the slew of the internal node at VDD/2 (target_share_hand_check, between 0.667 and 1.5).
 
 Both starving devices miss their 0.6 ps shares, and both are held short by the settling of their virtual rails. A starving device in triode holds its channel charge on the rail it feeds, and the rail recovers after each edge with a time constant that grows as L². With the first layout's long devices (2.5 and 2.55 µm) the rail took about 0.85 ns, so a 2.0 ns pulse was swallowed by the line at tt. At a fixed current the delay spread of a starving device falls as 1/L, while its settling time grows as L², so the two cannot both be met at this current. The total stays within its budget because the larger followers carry their share with room.
 
 Designs tried
 ~~~~~~~~~~~~~
 
-Four designs of the delay cell were run through the benches above. The first is the layout of the previous release. The figures of the first three come from ``signoff sim`` runs of the same benches on scratch builds, and the 2.0 ns figures of designs 1 and 2 are corrected to the 2.05 ns source width.
+Four designs of the delay cell were run through the benches above. The first is the layout of the previous release. The figures of the first three come from ``signoff sim`` runs of the same benches on scratch builds, with stage_mc on 16-stage lines, and the 2.0 ns figures of designs 1 and 2 are corrected to the 2.05 ns source width. Design 3 gave 2.45 ps on 16-stage lines and 2.53 ps in the release run on 10-stage lines.
 
 .. list-table::
    :header-rows: 1
@@ -557,7 +557,7 @@ With the arbiter at its budget, the inl_yield row (0.9) holds up to a stage-dela
 Yields of the measured cells
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-These figures come from ``python3 -m lilmatch.edge_model tests/cases/edge_model_measured.toml`` (20,000 draws, seed 1), with the spreads that ``signoff run signoff/vdl_fine.toml`` measured on commit 2529b6b: σ_stage = 2.45 ps from stage_mc, and σ_arbiter = 8.08 ps from arbiter_offset (7.05 ps within one starting state).
+These figures come from ``python3 -m lilmatch.edge_model tests/cases/edge_model_measured.toml`` (20,000 draws, seed 1), with the spreads that ``signoff run signoff/vdl_fine.toml`` measured on commit c154f27: σ_stage = 2.53 ps from stage_mc, and σ_arbiter = 8.08 ps from arbiter_offset (7.05 ps within one starting state).
 
 .. list-table::
    :header-rows: 1
@@ -573,20 +573,20 @@ These figures come from ``python3 -m lilmatch.edge_model tests/cases/edge_model_
      - 0.9888
      - 0.8206
    * - measured
-     - 2.45
+     - 2.53
      - 8.08
-     - 0.8192
-     - 0.0240
+     - 0.8134
+     - 0.0233
    * - measured, within one state
-     - 2.45
+     - 2.53
      - 7.05
-     - 0.8877
-     - 0.0599
+     - 0.8834
+     - 0.0584
    * - measured cell, arbiter at budget
-     - 2.45
+     - 2.53
      - 2.5
-     - 0.9983
-     - 0.9164
+     - 0.9978
+     - 0.9060
 
 The delay cell now leaves room in the INL yield (0.998 with the arbiter at its budget), but the arbiter's measured spread would bring the fine stage under the 0.9 row. The arbiter's spread and its state-dependent offset are therefore the first things the compact arbiter must fix.
 
@@ -597,7 +597,75 @@ Checks
 
 As a second method, the test compares the drawn variance of INL_k · LSB at 20,000 draws with a hand calculation at k = 1, 4, 7, 11 and 14, within 5%. With σ_arbiter = 0 the curve is a Brownian bridge over 15 steps, with a variance of 2 σ_stage² k (15 − k) / 15. With σ_stage = 0 it is o_k − o_0 − (k / 15)(o_15 − o_0), with a variance of σ_arbiter² (1 + (1 − k/15)² + (k/15)²). The first edge must have a variance of 4 σ_stage², which counts both dummies. The test also holds the INL yield at the three budget points within 2 points of the plan's figures.
 
+Checks of the decks
+-------------------
+
+The figures that the decks compute in their control scripts (worsts, interpolations, counts and spreads) are tested in ``tests/test_bench_logic.py`` without the kit's models. The test runs the delay, stage_mc, tap_kick and arbiter_pulses decks on stand-in cells built from ideal elements, whose rise and fall delays, stage spreads, decision-dependent delays and arbiter offsets it sets exactly, and compares every figure with the value worked out from the stand-in. It covers unequal values in both orders wherever a deck picks a worst, a lost edge and a line that never switches (each must end in a failing figure or a failed run), and a case on each side of a row where a deck compares with one. Two faults of the delay deck were found this way and mended: with an edge lost at the top of the range, range_fast_margin came from the other edge alone and wrong_steps read 0. The arbiter_offset, replica, repeat and stage_shares decks are not covered by it. The stage_shares arithmetic and its role finder have tests of their own (``tests/test_shares.py``).
+
 Run time of the decks
 ---------------------
 
-@@RUNTIME@@
+Every deck was timed on one core (``taskset -c N ngspice -b run.sp`` in a copy of its run folder from the signoff runs of vdl_fine and primitives on commit c154f27, seven decks at a time on seven cores). The stage_shares bench is a script, and it was timed whole with ``taskset``. One run is one corner or one mismatch sample, and the runs are those of one ``signoff run``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Configuration
+     - Bench
+     - One run at tt (s)
+     - Runs
+     - Core-minutes
+   * - vdl_fine
+     - replica (3 secant steps at tt)
+     - 96.4
+     - 5
+     - 8.0
+   * - vdl_fine
+     - repeat
+     - 4.4
+     - 3
+     - 0.2
+   * - vdl_fine
+     - delay
+     - 149.9
+     - 5
+     - 12.5
+   * - vdl_fine
+     - stage_mc
+     - 21.3
+     - 40
+     - 14.2
+   * - vdl_fine
+     - stage_shares
+     - 47.2
+     - 2
+     - 1.6
+   * - vdl_fine
+     - tap_kick
+     - 48.4
+     - 5
+     - 4.0
+   * - vdl_fine
+     - arbiter_offset (corner, sample)
+     - 25.9, 29.4
+     - 5 + 40
+     - 21.8
+   * - vdl_fine
+     - arbiter_pulses
+     - 9.6
+     - 5
+     - 0.8
+   * - primitives
+     - delay_row
+     - 36.4
+     - 3
+     - 1.8
+   * - primitives
+     - pair_offset, mirror_ratio, pnp_array, res_pair
+     - 0.2 to 0.9
+     - 3 each
+     - 0.1
+
+The whole ``signoff run signoff/vdl_fine.toml`` on commit c154f27 took 8 min 21 s on eight cores and 64.3 core-minutes (user time), and ``signoff run signoff/primitives.toml`` took 50 s and 3.1 core-minutes. The plan's budget is 100 core-minutes for all of CI and 75 s on one core for each transfer_mc sample. No deck is over a budget of its own, and the characterisation benches leave about 25 core-minutes for the tests, the primitives and the fine stage's benches.
+
+Note that this will not hold once the fine stage's transfer_mc runs 40 samples at up to 75 s each (50 core-minutes). stage_mc was cut from two 16-stage lines to two 10-stage lines, which halved its samples (41.6 s to 21.3 s), and the rest of the 100 core-minutes must come from arbiter_offset's samples (about 20 core-minutes), which the compact arbiter's bench can take over, or from fewer characterisation samples once transfer_mc measures the same spreads on the whole stage.

@@ -51,14 +51,14 @@ The followers take the shortest length, against the plan's "at least 1 × 0.5 µ
 Second method
 -------------
 
-``tests/test_sizing.py`` simulates a 16-stage line of extracted cells (from ``signoff extract``) at tt, at the VC that the equations predict for the fast target. On commit 51771cb the simulated stage was 367.9 ps, 0.942 of the predicted 390.6 ps. The test holds the ratio between 0.7 and 1.4, which catches a factor of 2 in either direction.
+``tests/test_sizing.py`` simulates a 16-stage line of extracted cells (from ``signoff extract``) at tt, at the VC that the equations predict for the fast target. On commit c154f27 the simulated stage was 315.7 ps at 0.9785 V, 0.808 of the predicted 390.6 ps, so the equations' square law puts the fast lock about 57 mV high (the replica locks at 0.922 V). The test holds the ratio between 0.7 and 1.4, which catches a factor of 2 in either direction.
 
 Replica lock
 ------------
 
-``benches/replica.sp`` locks a fast and a slow replica line in one ngspice process. Each line has a line_bias, an input dummy, 16 stages with a tap_buffer on every tap, and an output dummy. Both lines share one transient per step. A secant search on VCF and VCS stops when both residuals are within 0.1 ps, or after 10 steps. Every step is clamped to 0.3 V to VDD − 0.3 V, and a guess outside the bracket of measured points is replaced by bisection. A line whose edge does not reach its end within 9.5 ns counts as one window long, so its residual fails the rows. The maximum time step is 4 ps, because halving it moved the line delay by 0.06 to 0.085 ps at tt.
+``benches/replica.sp`` locks a fast and a slow replica line in one ngspice process. Each line has a line_bias, an input dummy, 16 stages with a tap_buffer on every tap, and an output dummy. Both lines share one transient per step. A secant search on VCF and VCS stops when both residuals are within 0.1 ps, or after 10 steps, starting from the tt lock of the present sizes. Every step is clamped to 0.3 V to VDD − 0.3 V, and a guess outside the bracket of measured points is replaced by bisection. A line whose edge does not reach its end within 9.5 ns counts as one window long, so its residual fails the rows. The maximum time step is 4 ps, because halving it moved the line delay by 0.06 to 0.085 ps at tt.
 
-These figures come from ``signoff run signoff/vdl_fine.toml`` on commit 51771cb, on the extracted cells:
+These figures come from ``signoff run signoff/vdl_fine.toml`` on commit c154f27, on the extracted cells:
 
 .. list-table::
    :header-rows: 1
@@ -71,50 +71,47 @@ These figures come from ``signoff run signoff/vdl_fine.toml`` on commit 51771cb,
      - Headroom to VDD − 0.3 V (V)
      - Steps
    * - tt, 1.8 V, 27 °C
-     - 0.012
-     - 0.008
-     - 0.964
-     - 0.950
-     - 0.536
-     - 8
+     - 0.006
+     - −0.004
+     - 0.922
+     - 0.909
+     - 0.578
+     - 3
    * - ss, 1.7 V, −40 °C
-     - −0.055
+     - 0.012
      - 0.007
-     - 1.043
-     - 1.022
-     - 0.357
-     - 8
-   * - ss, 1.7 V, 85 °C
-     - 0.029
-     - 0.016
-     - 0.991
+     - 0.992
      - 0.971
-     - 0.409
-     - 8
+     - 0.408
+     - 5
+   * - ss, 1.7 V, 85 °C
+     - 0.002
+     - 0.001
+     - 0.965
+     - 0.941
+     - 0.435
+     - 5
    * - ff, 1.9 V, −40 °C
-     - −0.036
-     - −0.016
-     - 0.943
-     - 0.932
-     - 0.657
-     - 7
+     - −0.047
+     - −0.027
+     - 0.903
+     - 0.894
+     - 0.697
+     - 4
    * - ff, 1.9 V, 85 °C
-     - −0.055
-     - −0.020
-     - 0.961
-     - 0.949
-     - 0.639
-     - 7
+     - 0.009
+     - −0.011
+     - 0.933
+     - 0.921
+     - 0.667
+     - 4
 
 The project rows target_replica_fast and target_replica_slow hold each residual within 0.5 ps. target_replica_vcf_low, _vcs_low, _vcf_high and _vcs_high hold both voltages inside 0.3 V to VDD − 0.3 V.
 
-Run time
---------
-
-The replica deck at tt on the extracted cells took 114.7 s of wall time (114.1 s of user time) on one core, for 8 secant steps. It was measured on commit 51771cb as ``taskset -c 7 ngspice -b run.sp`` in a copy of signoff's run folder, with signoff's ``.spiceinit``. The whole ``signoff run signoff/vdl_fine.toml`` took 180 s for its spec check on 8 cores.
+The replica deck's single-core run time is given with the other decks' in the characterisation document.
 
 Known limits
 ------------
 
-* The lock range with 20% delay margin at each end, the rise and fall agreement and the pulse-width test are measured in the characterisation step, not here.
+* The lock range, rise and fall, pulse width and stage-delay spread are measured and given in the characterisation document.
 * The arbiter's wiring, decisions and open area row are described in the arbiter document.

@@ -16,7 +16,7 @@ This table lists findings R1 to R9 of the design review of the plan, and R10 to 
      - serious
      - With equal pulse widths, the input that rose first also falls first, and the NAND2 mutex then grants the other side for the length of the lead. At tt with ΔT = 1.5 LSB and 2.5 ns pulses, arbiters 5 to 15 are set when STOP falls 110 to 354 ps before START, so the word reads 12 to 15 ones instead of 1.
      - The SR latch takes a grant only while both requests are high. Its set input is NAND3(grant_A, A_buffered, B_buffered) and its reset input is NAND3(grant_B, A_buffered, B_buffered). The request path to this gating must be faster than the NAND and filter path at every corner. The gated latch is part of the arbiter from step 1.
-     - Step 1: tests/test_arbiter.py runs pulse pairs of 2.0 and 3.5 ns with leads of ±1, ±25, ±100 and ±390 ps, each decision starting from the opposite latch state, on the schematic at tt and on the extracted arbiter at every locked corner. No decision is wrong, except 4 of 24 at ss 1.7 V −40 °C with ±1 ps leads, a listed miss. Step 3: the arbiter bench in signoff. Step 4: code_errors in the supply bench at tt and both extreme corners, and the fault latch_ungated, which must fail code_errors.
+     - Step 1: tests/test_arbiter.py runs pulse pairs of 2.0 and 3.5 ns with leads of ±1, ±25, ±100 and ±390 ps, each decision starting from the opposite latch state, on the schematic at tt and on the extracted arbiter at every locked corner. No decision is wrong, except 4 of 24 at ss 1.7 V −40 °C with ±1 ps leads, a listed miss. The arbiter_pulses bench runs the same cases on the extracted arbiter under signoff, and target_arbiter_wrong holds the count at 0: 0 at four corners and 4 at ss 1.7 V −40 °C, an open row (characterisation document). Step 4: code_errors in the supply bench at tt and both extreme corners, and the fault latch_ungated, which must fail code_errors.
    * - R2. At one conversion per 6.25 ns no single readout window exists
      - serious
      - When locked, the slow line is 16 t_s = T_CLK + t_f = 6640.6 ps long, so the last arbiter of one conversion settles while the first arbiter of the next can already change. With ΔT = 15.5 LSB followed by 0.5 LSB, the common window is at most 24.4 ps, less the settling time of an arbiter 12 ps from its edge.
@@ -26,7 +26,7 @@ This table lists findings R1 to R9 of the design review of the plan, and R10 to 
      - serious
      - A NAND2 input on a tap node draws a different charge when its output falls. In two probes the next tap moved by 3.0 ps at a 1 LSB lead and 13.7 ps at 16 LSB, and by 1.8 to 11 ps over four device sizes. Near edge k this shift adds to the real LSB and passes the +15% row at 4.3 ps, yet method A and the replica lock cannot see it.
      - Each tap drives its arbiter through a tap_buffer of two inverters, identical on both lines, and the replica carries the same buffer. With the buffer the next tap stayed within 0.02 ps over the whole sweep. The tap_buffer cell and the replica's buffer load on every tap exist from step 1.
-     - Step 3: the tap-loading sweep. Step 4: kick_ps in the edges bench (at most 0.5 ps), method A against method B within 3 ps at edges 0, 7 and 15, and the fault taps_unbuffered, which must fail the kick row.
+     - The tap_kick bench sweeps the other input's lead from −400 to +400 ps on the extracted cells, and target_tap_kick_ps holds the next stage's move to 0.1 ps. The START side moves by 0.03 ps at most, and the STOP side's falling edge by 0.41 to 0.50 ps, because the extracted arbiter's B input couples to its latch inputs, an open row. ``tests/test_tap_kick.py`` keeps the unbuffered arbiter as a listed case (2.18 ps at tt on the schematic). Step 4: kick_ps in the edges bench (at most 0.5 ps), method A against method B within 3 ps at edges 0, 7 and 15, and the fault taps_unbuffered, which must fail the kick row.
    * - R4. Input dummies on their own row's control shift every edge by one LSB
      - serious
      - With each input dummy on its own line's control, the slow dummy delays START by 415.0 ps and the fast dummy delays STOP by 390.6 ps, so the lead at stage 0 is ΔT − 24.4 ps. Edge k moves to (k + 2) LSB, code 0 becomes two LSB wide and code 15 needs ΔT ≥ 16 LSB. LSB, DNL and end-point INL all hide this shift.
@@ -41,7 +41,7 @@ This table lists findings R1 to R9 of the design review of the plan, and R10 to 
      - serious
      - Every corner and each of the 40 mismatch samples is its own ngspice run with a 9 s model load. At 2.25 minutes or more per transfer run, transfer alone needs at least 112 core-minutes, without extraction, DRC, LVS or the planted faults.
      - Mismatch samples use their own bench, transfer_mc, which starts from the tt lock voltages and takes at most two secant steps. Both replicas share one transient per step, and every bench uses the largest time step that passes the halving test. Deck run times are measured on the extracted cells and kept in the budget table. The target is 100 core-minutes.
-     - Step 1: the single-core run time of the replica deck at tt on the extracted cells, 114.7 s for 8 secant steps (delay-cell document, Run time), and ``.ci/run`` on a clean clone pinned to two cores (``taskset -c 0,1``), 667 s on commit e3d14b6 against 381 s on eight cores. Step 2 (the primitives): 623 s on two cores against 441 s on eight, on commit 2d37ae3, of which signoff/primitives.toml took 69 s and 38 s. Each later step repeats the two-core run. Step 4: transfer_mc and its run time.
+     - Step 1: the single-core run time of the replica deck at tt on the extracted cells, 114.7 s for 8 secant steps on commit 51771cb, and ``.ci/run`` on a clean clone pinned to two cores (``taskset -c 0,1``), 667 s on commit e3d14b6 against 381 s on eight cores. Step 2 (the primitives): 623 s on two cores against 441 s on eight, on commit 2d37ae3, of which signoff/primitives.toml took 69 s and 38 s. Each later step repeats the two-core run. Step 3: the single-core time of every deck, in the characterisation document, where the stage spread lines were cut to ten stages to halve that bench. Step 4: transfer_mc and its run time.
    * - R7. The lock search has no range limit and no failing outcome
      - moderate
      - At ss, 1.7 V and −40 °C the VP branch leaves saturation above VCF ≈ 1.08 V, and a secant step on the flattened curve can go past VDD, where an ideal source still applies it. A search that stops 40 ps short gives LSB = 21.9 ps, which passes the ±15% row with DNL and INL unchanged.
@@ -55,8 +55,8 @@ This table lists findings R1 to R9 of the design review of the plan, and R10 to 
    * - R9. Two followers per stage already exceed the stage-delay share at 10 mV
      - moderate
      - A rising edge passes two follower thresholds in each stage, so 10 mV of threshold mismatch at 4.5 mV/ps costs 3.1 ps before the starving devices are counted. The INL row still passes (98.2% modelled yield), but the 3 ps share is missed.
-     - The share is split as 2.4 ps for the followers and 0.6 ps for each starving device, and lilmatch.sizing sizes both from the kit's matching constants. The followers run at L = 0.15 µm with at least 0.5 µm² of gate each (3.35 × 0.15 µm n, 6.7 × 0.15 µm p), because a pfet at L = 0.5 µm cannot pass the starving current at 1.7 V. The reason is given in the delay-cell document.
-     - Steps 3 and 4: stage_sigma_ps from transfer_mc, with its mean held at 3 ps or less by a project row.
+     - The share is split as 2.4 ps for the followers and 0.6 ps for each starving device, and lilmatch.sizing sizes both from the kit's matching constants. The followers run at L = 0.15 µm with at least 0.5 µm² of gate each (now 4.7 × 0.15 µm n and 9.4 × 0.15 µm p, from the measured matching), because a pfet at L = 0.5 µm cannot pass the starving current at 1.7 V. The reason is given in the delay-cell document.
+     - The stage_mc bench measures the stage-delay σ over 40 samples (target_stage_sigma, 3 ps), and the stage_shares bench splits it by device. The followers were grown to 4.7 and 9.4 µm, because the short devices matched 1.5 to 1.8 times worse than A_VT, and the σ is within its row (characterisation document). Step 4: stage_sigma_ps from transfer_mc.
    * - R10. The fine code was joined to the coarse count instead of taken from it
      - serious
      - STOP is the phase that follows the input edge, so the input lies ΔT before that phase. For phase 5 (80 LSB) and ΔT = 100 ps (code 4) the word must be 76, but joining the two counts gives 84. An input 393 ps before phase 5 (code 16) must read 64, and a carry gives 96.

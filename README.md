@@ -66,7 +66,7 @@ Every device is drawn by the kit's generator with its own guard ring, and is pla
 
 `signoff run signoff/vdl_fine.toml` judges DRC, LVS and PEX of the four cells and every row of the specification. `signoff run signoff/primitives.toml` judges DRC, LVS and PEX of the 23 primitive cells and their project rows (pair offset, mirror ratio, ΔV_BE, resistor ratio, row spread and ring areas) at tt, ss 1.7 V −40 °C and ff 1.9 V 85 °C, and it ends in SIGNOFF PASS. `make check` runs both and prints the time of each. The locked specification lives in `signoff/*.limits.toml` and is copied from the shared lock with `rsync -rl --exclude pending ../shared/lock/ .` whenever it changes. The project's own rows are named `target_*`. Everything not met or not built yet is listed in `signoff/pending`, which CI prints. A row under which nothing fails is removed from that list, which is why the fine stage's LEF and fault rows are not listed while the fine stage has no layout. The planted faults stay open as the project's `lilmatch:fault:*` rows.
 
-The replica bench (`benches/replica.sp`) builds a 16-stage line of extracted delay cells with a tap_buffer on every tap and a line_bias at its head, for both lines in one transient, and locks them by a secant search on VCF and VCS to 6.2500 ns and 6.6406 ns inside 0.3 V to VDD − 0.3 V. On commit 2529b6b it locked at every corner within 0.06 ps (see the delay-cell document for the table).
+The replica bench (`benches/replica.sp`) builds a 16-stage line of extracted delay cells with a tap_buffer on every tap and a line_bias at its head, for both lines in one transient, and locks them by a secant search on VCF and VCS to 6.2500 ns and 6.6406 ns inside 0.3 V to VDD − 0.3 V. On commit c154f27 it locked at every corner within 0.06 ps (see the delay-cell document for the table).
 
 The central cells are characterised on their extracted views by further benches in the same configuration: the delay cell's stage delay against VC, lock range, rise and fall and pulse width at every corner (`benches/delay.sp`), its stage-delay spread over 40 mismatch samples (`benches/stage_mc.sp`) and the share of each device in it (`benches/stage_shares.py`), the arbiter's offset, spread and resolution time constant (`benches/arbiter_offset.sp`), its decisions under pulses (`benches/arbiter_pulses.sp`), and the next stage's delay against the arbiter's decision (`benches/tap_kick.sp`). The characterisation document (`doc/characterisation.rst`) gives each figure with its margin, the designs of the delay cell that were tried, the statistical edge model (`python3 -m lilmatch.edge_model`) and the single-core run time of every deck.
 
@@ -76,4 +76,4 @@ Two project rows gate the cell areas against their shares of the fine stage's bu
 
 ## Tests
 
-`python3 -m pytest -v tests` runs the tests: the Tcl and SPICE writers, device generation at two sizes, illegal sizes and kit names, the router, the layout check against cases just past each limit, every primitive at its two sizes with its netlist and rule report, faults edited into copies of the built primitives (a centroid one grid step past 5 nm, a missing dummy, a ring gap of one contact pitch, a shield one cell short), the second methods of ΔV_BE and of the mirror ratio, the repeat bench outside signoff, the sizing equations against a simulated line of extracted cells and at their settling and matching limits, the lock search's failing outcome, the arbiter's decisions on its schematic and on its extracted netlist at every locked corner, the statistical edge model against its windows and against a hand calculation of its variance, the role finder and share arithmetic of the stage_shares bench, and the tap-loading sweep on the schematic cells with and without the tap buffers. A case that fails and stays in as a listed miss is marked as an expected failure, with its reason, and pytest prints it. Each listed miss also stands in `signoff/pending` as a `lilmatch:miss:` row with its best figure.
+`python3 -m pytest -v tests` runs the tests: the Tcl and SPICE writers, device generation at two sizes, illegal sizes and kit names, the router, the layout check against cases just past each limit, every primitive at its two sizes with its netlist and rule report, faults edited into copies of the built primitives (a centroid one grid step past 5 nm, a missing dummy, a ring gap of one contact pitch, a shield one cell short), the second methods of ΔV_BE and of the mirror ratio, the repeat bench outside signoff, the sizing equations against a simulated line of extracted cells and at their settling and matching limits, the lock search's failing outcome, the arbiter's decisions on its schematic and on its extracted netlist at every locked corner, the statistical edge model against its windows and against a hand calculation of its variance, the role finder and share arithmetic of the stage_shares bench, the tap-loading sweep on the schematic cells with and without the tap buffers, and the figure logic of the delay, stage_mc, tap_kick and arbiter_pulses decks, run on stand-in cells whose delays the test sets (`tests/test_bench_logic.py`). A case that fails and stays in as a listed miss is marked as an expected failure, with its reason, and pytest prints it. Each listed miss also stands in `signoff/pending` as a `lilmatch:miss:` row with its best figure.
