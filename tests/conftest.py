@@ -1,6 +1,9 @@
 """Shared test fixtures."""
 
+import subprocess
 import sys
+import threading
+import time
 from pathlib import Path
 
 import pytest
@@ -17,3 +20,24 @@ def device_cache(tmp_path_factory):
 
 def log(message):
     print(f"  .. {message}", flush=True)
+
+
+def stream_ngspice(command, folder, marker, timeout, env=None):
+    """Run ngspice in FOLDER, logging each output line that starts with MARKER as it comes.
+
+    Returns the return code, the whole output and whether the run was killed at TIMEOUT seconds.
+    """
+    began = time.monotonic()
+    output = []
+    expired = threading.Event()
+    with subprocess.Popen(command, cwd=folder, env=env, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                          stdin=subprocess.DEVNULL, text=True) as process:
+        watchdog = threading.Timer(timeout, lambda: (expired.set(), process.kill()))
+        watchdog.start()
+        for line in process.stdout:
+            output.append(line)
+            if line.startswith(marker):
+                log(f"{time.monotonic() - began:5.1f} s  {line.rstrip()}")
+        process.wait()
+        watchdog.cancel()
+    return process.returncode, "".join(output), expired.is_set()

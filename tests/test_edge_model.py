@@ -185,7 +185,7 @@ def test_model_refuses_bad_settings(settings):
         draw_edges(Model(**values))
 
 
-# Second method: INL variance by hand
+# Second method: INL variance against its closed form
 
 def inl_variance(sigma_stage, sigma_arbiter):
     lsb, _, inl = curves(draw_edges(Model(sigma_stage_ps=sigma_stage, sigma_arbiter_ps=sigma_arbiter,

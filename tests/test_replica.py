@@ -4,13 +4,10 @@ import math
 import os
 import re
 import shutil
-import subprocess
-import threading
-import time
 
 import pytest
 
-from conftest import ROOT, log
+from conftest import ROOT, log, stream_ngspice
 from lilmatch.kit import load_kit
 
 DECK = ROOT / "benches" / "replica.sp"
@@ -79,24 +76,12 @@ def run_deck(folder, text):
 
     # Run one ngspice process, passing the search's progress on
     environment = os.environ | {"SPICE_USERINIT_DIR": str(folder), "OMP_NUM_THREADS": "1"}
-    process = subprocess.Popen([ngspice, "-b", "run.sp"], cwd=folder, env=environment, text=True,
-                               stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
-    expired = threading.Event()
-    timer = threading.Timer(TIMEOUT, lambda: (expired.set(), process.kill()))
-    timer.start()
-    output, started = [], time.monotonic()
-    for line in process.stdout:
-        output.append(line)
-        if line.startswith("lock "):
-            log(f"{time.monotonic() - started:5.1f} s  {line.rstrip()}")
-    process.wait()
-    timer.cancel()
-    text = "".join(output)
+    returncode, text, expired = stream_ngspice([ngspice, "-b", "run.sp"], folder, "lock ", TIMEOUT, environment)
     (folder / "run.log").write_text(text)
-    if expired.is_set():
+    if expired:
         pytest.fail(f"ngspice ran past {TIMEOUT} s; see {folder / 'run.log'}")
-    if process.returncode != 0:
-        pytest.fail(f"ngspice exited with {process.returncode}; see {folder / 'run.log'}")
+    if returncode != 0:
+        pytest.fail(f"ngspice exited with {returncode}; see {folder / 'run.log'}")
     trouble = [line for line in text.split("\n") if TROUBLE.search(line) and not SEARCH_FAILURE.match(line)]
     if trouble:
         pytest.fail(f"ngspice reported {trouble[:3]}; see {folder / 'run.log'}")

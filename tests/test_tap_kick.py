@@ -3,14 +3,12 @@
 import os
 import re
 import shutil
-import subprocess
-import threading
 import time
 from pathlib import Path
 
 import pytest
 
-from conftest import ROOT, log
+from conftest import ROOT, log, stream_ngspice
 
 LIMIT_PS = 0.1
 BENCH = ROOT / "benches/tap_kick.sp"
@@ -112,20 +110,9 @@ def kicks(tmp_path_factory):
 
     # Stream the log, so each lead shows as it finishes
     began = time.monotonic()
-    output = []
-    with subprocess.Popen(["ngspice", "-b", str(deck)], cwd=folder, stdout=subprocess.PIPE,
-                          stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL, text=True) as run:
-        watchdog = threading.Timer(600, run.kill)
-        watchdog.start()
-        for line in run.stdout:
-            output.append(line)
-            if line.startswith("lead "):
-                log(f"{line.strip()} ({time.monotonic() - began:.0f} s)")
-        run.wait()
-        watchdog.cancel()
-    text = "".join(output)
+    returncode, text, _ = stream_ngspice(["ngspice", "-b", str(deck)], folder, "lead ", 600)
     log(f"sweep done in {time.monotonic() - began:.0f} s")
-    assert run.returncode == 0, f"ngspice exited with {run.returncode} (-9 after 600 s): {text[-2000:]}"
+    assert returncode == 0, f"ngspice exited with {returncode} (-9 after 600 s): {text[-2000:]}"
     assert not re.search(r"\berror\b", text, re.I), f"ngspice reported an error: {text[-2000:]}"
 
     # Read every kick
