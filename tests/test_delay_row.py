@@ -15,9 +15,14 @@ from lilmatch import check
 from lilmatch.kit import LAYERS
 from lilmatch.primitives import PrimitiveError
 from lilmatch.primitives.delay_row import BUS, LINE_WIDTH, delay_row
+from lilmatch.sizing import size_delay_cell
 
 CASES = Path(__file__).resolve().parent / "cases"
 SHIELDS = [y for net, y in BUS if net == "VSS"]       # below VC, between VC and VP, above VP
+
+# Gates of one delay cell: four followers, the load twin and two of each starving device
+_SIZES = size_delay_cell()
+GATES_PER_CELL = 4 + 2 + 2 * _SIZES.starve_n[2] + 2 * _SIZES.starve_p[2]
 
 
 @pytest.fixture(scope="module")
@@ -105,7 +110,7 @@ def test_row_builds_with_its_netlist_and_passes(rows, stages):
     log(f"delay_row_{stages}: rule report")
     report = run_check(gds, built.expect)
     assert report.ok, report.text()
-    assert find(report, "device.count", f"delay_row_{stages}").value == 16 * (stages + 2)
+    assert find(report, "device.count", f"delay_row_{stages}").value == GATES_PER_CELL * (stages + 2)
     for rule, item in (("row.dummies", "line left"), ("row.dummies", "line right"), ("row.orientation", "line"),
                        ("row.pitch", "line"), ("shield.sides", "VC"), ("shield.sides", "VP"),
                        ("shield.length", "VC"), ("shield.length", "VP")):
@@ -139,11 +144,13 @@ def test_end_dummy_input_off_vss_fails(rows, tmp_path):
     built, gds = rows[4]
     tie_x = built.expect["rows"][0]["tie"]["point"][0]
 
+    # Cut the via that drops the dummy's IN stub onto the rail, the one on the rail nearest its port
     def edit(layout, top):
         via1 = layout.layer(*LAYERS["via1"])
-        for shape in list(top.shapes(via1).each()):
-            if shape.dbox.center() == db.DPoint(tie_x, 0.0):
-                top.shapes(via1).erase(shape)
+        on_rail = [shape for shape in top.shapes(via1).each() if shape.dbox.center().y == 0.0]
+        nearest = min(on_rail, key=lambda shape: abs(shape.dbox.center().x - tie_x))
+        assert abs(nearest.dbox.center().x - tie_x) < 1.0, "no via on the rail under the dummy's input"
+        top.shapes(via1).erase(nearest)
     log("cut the left dummy's input from the VSS rail")
     report = run_check(variant(tmp_path, gds, edit), built.expect)
     row = find(report, "row.dummies", "line left")

@@ -1,6 +1,8 @@
 """Stage-delay share tests."""
 
 import math
+import shutil
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -9,10 +11,15 @@ from conftest import ROOT, log
 from lilmatch import shares
 from lilmatch.cells import delay_cell
 from lilmatch.shares import ShareError
+from lilmatch.sizing import size_delay_cell
 
 CASES = Path(__file__).resolve().parent / "cases"
 ROLES = shares.roles(delay_cell.circuit())
-FINGERS = {"MN1": 1, "MP1": 1, "MN2": 1, "MP2": 1, "MN1S": 2, "MN2S": 2, "MP1S": 3, "MP2S": 3, "MNT": 1, "MPT": 1}
+# The case netlist is an extraction of an earlier delay cell, with two n and three p starving fingers
+CASE_FINGERS = {"MN1": 1, "MP1": 1, "MN2": 1, "MP2": 1, "MN1S": 2, "MN2S": 2, "MP1S": 3, "MP2S": 3, "MNT": 1, "MPT": 1}
+_SIZES = size_delay_cell()
+FINGERS = {"MN1": 1, "MP1": 1, "MN2": 1, "MP2": 1, "MNT": 1, "MPT": 1,
+           "MN1S": _SIZES.starve_n[2], "MN2S": _SIZES.starve_n[2], "MP1S": _SIZES.starve_p[2], "MP2S": _SIZES.starve_p[2]}
 
 
 def read_case(name):
@@ -30,15 +37,19 @@ def flat(sensitivity=0.1, sigma=1.0):
 def test_classifier_puts_every_finger_under_its_role():
     found = shares.classify(read_case("shares_cell.spice"), ROLES)
     log("fingers per role: " + ", ".join(f"{name} {len(fingers)}" for name, fingers in found.items()))
-    assert {name: len(fingers) for name, fingers in found.items()} == FINGERS
+    assert {name: len(fingers) for name, fingers in found.items()} == CASE_FINGERS
     assert [finger.name for finger in found["MP1S"]] == ["X3", "X4", "X5"]
     assert found["MN1"][0].parameters.endswith("ps=7.28 w=3.35 l=0.15")
 
 
 def test_classifier_reads_the_extracted_cell():
+    # Extract the built cell here, so that the test does not rest on an earlier test's extraction
+    assert shutil.which("signoff"), "signoff is not on PATH"
+    log("extracting delay_cell")
+    done = subprocess.run(["signoff", "extract", "signoff/vdl_fine.toml", "delay_cell"], cwd=ROOT, text=True,
+                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, timeout=300)
     path = ROOT / "build" / "extracted" / "delay_cell.spice"
-    if not path.is_file():
-        pytest.fail(f"{path} is missing: run signoff extract signoff/vdl_fine.toml delay_cell")
+    assert done.returncode == 0 and path.is_file(), f"extraction failed: {done.stdout[-1500:]}"
     found = shares.classify(shares.read_subcircuit(path.read_text(), "delay_cell"), ROLES)
     log(f"{path.name}: {sum(map(len, found.values()))} devices under {len(found)} roles")
     assert {name: len(fingers) for name, fingers in found.items()} == FINGERS
