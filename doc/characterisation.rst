@@ -320,7 +320,7 @@ The extracted arbiter's offset depends on the state its last decision left. Deci
 
 The resolution time constant misses 100 ps at both ss corners, where the cross-coupled devices sit near their threshold at the metastable point. A 1 fs lead then needs about 6.9 τ, which must fit in the roughly 1.2 ns between the last tap and the high-rank capture.
 
-As a second method, the offset at tt was compared with a plain sweep of the source skew in 0.5 ps steps on the same deck, outside sign-off, with the delay cell of design 2: the decision flipped between −4.24 and −3.73 ps from Q = 0 (bisection −3.83 ps) and between 4.09 and 4.61 ps from Q = 1 (bisection 4.20 ps).
+As a second method, the offset at tt was compared with a plain sweep of the source skew in 0.5 ps steps on the same deck, outside sign-off, with the delay cell of design 2 at VC = 1.0 V and 18 fF on each pin: the decision flipped between −4.24 and −3.73 ps from Q = 0 (bisection −3.83 ps) and between 4.09 and 4.61 ps from Q = 1 (bisection 4.20 ps).
 
 Decisions under pulses
 ~~~~~~~~~~~~~~~~~~~~~~
@@ -666,6 +666,6 @@ Every deck was timed on one core (``taskset -c N ngspice -b run.sp`` in a copy o
      - 3 each
      - 0.1
 
-The whole ``signoff run signoff/vdl_fine.toml`` on commit c154f27 took 8 min 21 s on eight cores and 64.3 core-minutes (user time), and ``signoff run signoff/primitives.toml`` took 50 s and 3.1 core-minutes. The plan's budget is 100 core-minutes for all of CI and 75 s on one core for each transfer_mc sample. No deck is over a budget of its own, and the characterisation benches leave about 25 core-minutes for the tests, the primitives and the fine stage's benches.
+The whole ``signoff run signoff/vdl_fine.toml`` on commit c154f27 took 8 min 21 s on eight cores and 64.3 core-minutes (user time), and ``signoff run signoff/primitives.toml`` took 50 s and 3.1 core-minutes. The plan's budget is 100 core-minutes for all of CI and 75 s on one core for each transfer_mc sample. No deck is over a budget of its own, and the characterisation benches leave about 25 core-minutes for the tests, the primitives and the fine stage's benches. ``.ci/run`` on a clean clone of commit 3cca2d7 took 1026 s on eight cores and 2646 s on two (``taskset -c 0,1``), where the 60-minute limit and the plan's 55 minutes on two cores hold.
 
 Note that this will not hold once the fine stage's transfer_mc runs 40 samples at up to 75 s each (50 core-minutes). stage_mc was cut from two 16-stage lines to two 10-stage lines, which halved its samples (41.6 s to 21.3 s), and the rest of the 100 core-minutes must come from arbiter_offset's samples (about 20 core-minutes), which the compact arbiter's bench can take over, or from fewer characterisation samples once transfer_mc measures the same spreads on the whole stage.

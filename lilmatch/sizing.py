@@ -50,8 +50,9 @@ FINGER_W_MAX = 7.0        # um
 
 # A starving device in triode holds its channel charge on the virtual rail, which recovers
 # after each edge with a time constant of about SETTLE_FIT L^2 / (mu V_ov). With 2.55 um p
-# devices the rail took 0.85 ns, so a 2.0 ns pulse lost 18% of its width over 18 stages.
-# The length is capped so that the rail settles within an eighth of the shortest pulse.
+# devices the rail took 0.85 ns, so at tt a 2.0 ns pulse vanished within 18 stages and a
+# 3.5 ns pulse lost 21% of its width. The length is capped so that the rail settles within
+# an eighth of the shortest pulse.
 SETTLE_TIME = 0.25e-9     # s
 SETTLE_FIT = 0.85         # measured over predicted rail time constant, n at 2.1 um and p at 1.35 um
 
