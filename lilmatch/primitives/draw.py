@@ -44,6 +44,9 @@ class Canvas:
     def via2(self, x, y):
         self.square("via2", x, y, kitfacts.RULES["via2.size"])
 
+    def via3(self, x, y):
+        self.square("via3", x, y, kitfacts.RULES["via3.size"])
+
     def label(self, net, x, y, layer="met1"):
         """A text on LAYER's label purpose and a small pin box under it."""
         text = db.Text(net, db.Trans(round(x / DBU), round(y / DBU)))
