@@ -6,16 +6,18 @@ import sys
 from pathlib import Path
 
 from lilmatch import netlist, primitives
-from lilmatch.cells import arbiter, delay_cell, line_bias, tap_buffer, vdl_fine
+from lilmatch.blocks import vdl_fine
+from lilmatch.cells import arbiter, delay_cell, line_bias, line_decap, tap_buffer
 from lilmatch.layout import RowBuilder, expectations
 
 LAID_OUT = {
     "delay_cell": delay_cell,
     "line_bias": line_bias,
+    "line_decap": line_decap,
     "tap_buffer": tap_buffer,
     "arbiter": arbiter,
 }
-SCHEMATIC_ONLY = {"vdl_fine": vdl_fine}
+BLOCKS = dict(vdl_fine.CELLS)
 
 
 def build_cell(name, module, out):
@@ -41,18 +43,17 @@ def main(argv=None):
     for folder in ("spice", "gds", "expect", "reports"):
         (out / folder).mkdir(parents=True, exist_ok=True)
     catalog = primitives.catalog()
-    names = args.cells or list(LAID_OUT) + list(SCHEMATIC_ONLY) + list(catalog)
-    unknown = [name for name in names if name not in LAID_OUT and name not in SCHEMATIC_ONLY
-               and name not in catalog]
+    names = args.cells or list(LAID_OUT) + list(catalog) + list(BLOCKS)
+    unknown = [name for name in names if name not in LAID_OUT and name not in BLOCKS and name not in catalog]
     if unknown:
         print(f"build: unknown cells {unknown}", file=sys.stderr)
         return 2
 
     # Write schematics and layouts
     for name in names:
-        if name in SCHEMATIC_ONLY:
-            print(f"build: {name} schematic", flush=True)
-            netlist.write(SCHEMATIC_ONLY[name].circuit(), out / "spice" / f"{name}.spice")
+        if name in BLOCKS:
+            print(f"build: {name} block schematic, layout", flush=True)
+            BLOCKS[name](out / "devices").write(out)
             continue
         if name in catalog:
             print(f"build: {name} primitive schematic, layout", flush=True)
@@ -65,8 +66,6 @@ def main(argv=None):
     from lilmatch import check
     failed = []
     for name in names:
-        if name in SCHEMATIC_ONLY:
-            continue
         report = check.check_cell(out / "gds" / f"{name}.gds", check.load_expectations(out / "expect" / f"{name}.json"))
         report.write(out / "reports" / f"{name}.rules.txt")
         print(f"build: {name} rule report {'PASS' if report.ok else 'FAIL'}", flush=True)

@@ -23,6 +23,7 @@ class Built:
     circuit: object          # lilmatch.circuit.Circuit
     canvas: object           # lilmatch.primitives.draw.Canvas
     expect: dict = field(default_factory=dict)
+    facts: dict = field(default_factory=dict)   # geometry a block built on the cell needs
 
     def write(self, out):
         """Write schematic, GDS and expectations under OUT; return the three paths."""

@@ -1,0 +1,1 @@
+"""Blocks laid out whole from the primitives and the cells."""
