@@ -1,5 +1,6 @@
 """Layout check: rule report from a built GDS."""
 
+import bisect
 import json
 import math
 import sys
@@ -21,7 +22,8 @@ RING_END_MAX_UM = 0.7                     # ring hole corner to the nearest cont
 SLACK = 1e-6                              # float slack on comparisons (um)
 
 # Port label layers: label purpose and the drawn metal it must lie on
-LABEL_LAYERS = {name: (LAYERS[f"{name}_label"], LAYERS[name]) for name in ("met1", "met2", "li")}
+LABEL_LAYERS = {name: (LAYERS[f"{name}_label"], LAYERS[name]) for name in ("met1", "met2", "li", "met3", "met4")}
+AXES = ("x", "y")                         # axis along which a device's L is drawn
 EXIT_PASS, EXIT_FAIL, EXIT_INPUT = 0, 1, 2
 
 
@@ -121,6 +123,8 @@ def validate(expect) -> dict:
         _require(_number(dev["w"]) and _number(dev["l"]) and dev["w"] > 0 and dev["l"] > 0,
                  f"device {dev['name']}: w and l must be positive numbers")
         _require(isinstance(dev["nf"], int) and dev["nf"] >= 1, f"device {dev['name']}: nf must be >= 1")
+        _require(dev.get("axis", "x") in AXES,
+                 f"device {dev['name']}: axis must be one of {list(AXES)}, got {dev.get('axis')!r}")
         key = "ring" if "ring" in dev else "box"
         ring = dev[key]
         _require(isinstance(ring, list) and len(ring) == 4 and all(_number(v) for v in ring)
@@ -277,12 +281,23 @@ def rule_port_labels(report, flat, expect):
                    bool(on_metal), note)
 
 
+def _gates_in(gates, xs, box):
+    """Gates whose centre lies in BOX, in the order of GATES; XS holds their centre x, sorted."""
+    first = bisect.bisect_left(xs, box[0] - SLACK)
+    last = bisect.bisect_right(xs, box[2] + SLACK)
+    return [g for g in gates[first:last] if _in_ring(g, box)]
+
+
 def rule_devices(report, gates, expect):
     wanted = sum(dev["nf"] for dev in expect["devices"])
     report.add("device.count", expect["cell"], len(gates), wanted, len(gates) == wanted, "gates = poly AND diff")
+
+    # Sort the gates by x for the look-up
+    gates = sorted(gates, key=lambda g: (g.x, g.y))
+    xs = [g.x for g in gates]
     owned = {}
     for dev in expect["devices"]:
-        mine = [g for g in gates if _in_ring(g, dev.get("ring") or dev["box"])]
+        mine = _gates_in(gates, xs, dev.get("ring") or dev["box"])
         owned[dev["name"]] = mine
         name = dev["name"]
         report.add("device.size", f"{name} nf", len(mine), dev["nf"], len(mine) == dev["nf"], "gates inside its ring")
@@ -297,8 +312,9 @@ def rule_devices(report, gates, expect):
         want = "inside" if dev["polarity"] == "p" else "outside"
         states = sorted({g.nwell for g in mine}) or ["no gate"]
         report.add("device.size", f"{name} nwell", ",".join(states), f"{want} nwell", states == [want])
+        axis = dev.get("axis", "x")
         axes = sorted({g.axis for g in mine}) or ["no gate"]
-        report.add("device.orientation", name, "L along " + ",".join(axes), "L along x", axes == ["x"])
+        report.add("device.orientation", name, "L along " + ",".join(axes), f"L along {axis}", axes == [axis])
     return owned
 
 

@@ -108,6 +108,18 @@ class Arbiter:
         return found
 
 
+def _read(canvas, path, name):
+    """Read a cell's GDS into the block, sharing the subcells that an earlier cell brought in."""
+    options = db.LoadLayoutOptions()
+    options.cell_conflict_resolution = db.LoadLayoutOptions.CellConflictResolution.SkipNewCell
+    canvas.layout.read(str(path), options)
+    cell = canvas.layout.cell(name)
+    if cell is None:
+        raise PrimitiveError(f"{path}: no cell {name}")
+    canvas.subcells[name] = cell
+    return cell
+
+
 def _stack(canvas, x, y, top="met4", pad=True):
     """Pads and vias from met1 up to TOP at (x, y); without PAD, the via1 lands on met1 already there."""
     canvas.square("met2", x, y, PAD)
@@ -138,8 +150,8 @@ def build(cache_dir=None) -> Built:
         for line, row in rows.items():
             path = Path(work) / f"{line}_line.gds"
             row.canvas.write(path)
-            canvas.read_cell(path, f"{line}_line")
-        arbiter_sub = canvas.read_cell(arbiter_gds, "arbiter")
+            _read(canvas, path, f"{line}_line")
+        arbiter_sub = _read(canvas, arbiter_gds, "arbiter")
     arbiter = Arbiter(arbiter_layout, arbiter_expect)
     for layer in ("met1_label", "met1_pin", "met2_label", "met2_pin", "li_label", "li_pin"):
         arbiter_sub.shapes(canvas.layer(layer)).clear()

@@ -184,13 +184,23 @@ def _check_dnw(report, flat, name, inner, well):
                "length of deep n-well edge not under the n-well ring")
 
 
+def _outside(hole):
+    """Test whether a gate box reaches out of HOLE."""
+    if hole.is_box():
+        inner = hole.bbox()
+        return lambda box: not (inner.contains(box.p1) and inner.contains(box.p2))
+    inner = db.Region(hole)
+    return lambda box: not (db.Region(box) - inner).is_empty()
+
+
 def _check_devices(report, name, hole, devices, owned):
+    outside_of = _outside(hole) if hole is not None else None
     for device in devices:
         gates = owned.get(device, [])
         if hole is None:
             report.add("ring.devices", f"{name} {device}", "no ring", "gates inside the ring", False)
             continue
-        outside = [gate for gate in gates if not (db.Region(gate.box) - db.Region(hole)).is_empty()]
+        outside = [gate for gate in gates if outside_of(gate.box)]
         value = "no gate" if not gates else f"{len(outside)} of {len(gates)} gates outside"
         report.add("ring.devices", f"{name} {device}", value, "gates inside the ring", bool(gates) and not outside)
 

@@ -5,8 +5,8 @@ import klayout.db as db
 from lilmatch.check import LABEL_LAYERS, SLACK, InputError, _fmt
 
 # Conductors traced from a label, bottom to top; li and contacts are left out, so a net stops at its devices
-CHAIN = ("met1", "via1", "met2", "via2", "met3")
-METALS = ("met1", "met2", "met3")
+CHAIN = ("met1", "via1", "met2", "via2", "met3", "via3", "met4")
+METALS = ("met1", "met2", "met3", "met4")
 TOLERANCE = 0.01          # relative difference of any metal's area between the nets of a group
 
 
