@@ -63,3 +63,30 @@ def read_codes(outputs, points, vdd):
     if missing:
         raise ConvertError(f"no run at dT {missing} LSB")
     return {point: read_code(outputs[point], point, vdd) for point in points}
+
+
+# Lock of the block's own lines
+LOCK = re.compile(r"^lock result ([a-z_]+) = *(.*?)\s*$", re.M)
+LOCK_FIGURES = ("vcf_v", "vcs_v", "fast_residual_ps", "slow_residual_ps", "steps")
+
+
+def read_lock(text):
+    """Return the lock search's last figures {name: value} from its printed result lines."""
+    found = {}
+    for name, value in LOCK.findall(text or ""):
+        if name in found:
+            raise ConvertError(f"the lock printed {name} twice")
+        found[name] = number(value, f"the lock's {name}")
+    missing = [name for name in LOCK_FIGURES if name not in found]
+    if missing:
+        raise ConvertError(f"the lock printed no {', '.join(missing)}")
+    return found
+
+
+def check_lock(figures, tolerance_ps):
+    """Raise unless both lines' residuals lie within TOLERANCE_PS of their targets."""
+    for line in ("fast", "slow"):
+        residual = figures[f"{line}_residual_ps"]
+        if abs(residual) > tolerance_ps:
+            raise ConvertError(f"the {line} line ends {residual:.3f} ps from its target after "
+                               f"{figures['steps']:.0f} lock steps, past the {tolerance_ps} ps tolerance")

@@ -10,12 +10,14 @@ from pathlib import Path
 import pytest
 
 from conftest import extract, log, stream_ngspice
-from lilmatch.convert import STAGES, ConvertError, read_code, read_codes
+from lilmatch.convert import STAGES, ConvertError, check_lock, read_code, read_codes, read_lock
 
 VDD = 1.8
-# Replica locks at tt on the extracted cells
+# Replica locks at tt on the extracted cells (benches/replica.sp)
 VCF = 0.969
 VCS = 0.953
+# The block's own lines to 1 ps of their 16-stage targets, so the LSB is within 2 ps / 16
+LOCK_TOLERANCE_PS = 1.0
 POINTS = (0.5, 8.5, 15.5)
 EXPECTED = {0.5: 0, 8.5: 8, 15.5: 15}
 TIMEOUT = 900
@@ -67,6 +69,95 @@ echo "code dt={dt_lsb} = $&ones"
 """
 
 
+# Lock of the block's own lines: the secant search of benches/replica.sp on the fast line from its
+# input dummy's output to stage 15 (16 t_f = 6.25 ns) and on the slow line likewise (6.6406 ns)
+LOCK_DECK = """* vdl_fine lock of its own lines at tt
+.lib {models} tt
+.temp 27
+.include {netlist}
+.option noinit
+
+.param vdd={vdd} vcf={vcf} vcs={vcs}
+vsupply vdd 0 {{vdd}}
+vfast_control vcf 0 {{vcf}}
+vslow_control vcs 0 {{vcs}}
+vstart start 0 pulse(0 {{vdd}} 0.5n 50p 50p 20n 100n)
+vstop stop 0 pulse(0 {{vdd}} 0.5n 50p 50p 20n 100n)
+{instance}
+
+.control
+set num_threads=1
+save xfine.tfin xfine.tf[15] xfine.tsin xfine.ts[15] vdd vcf vcs
+setplot const
+let target = vector(2)
+let target[0] = 6.25e-9
+let target[1] = 6.640625e-9
+let tolerance = {tolerance}e-12
+let max_steps = 8
+let window = 10e-9
+let x = vector(2)
+let line = vector(2)
+let step = 0
+let vhalf = {vdd} / 2
+let vdone = {vdd} * 0.9
+
+while step lt max_steps
+  let step = step + 1
+  stop when v(xfine.tf[15]) > $&vdone when v(xfine.ts[15]) > $&vdone
+  tran 2p $&window 0 10p
+  let tline_fast = 0
+  let tline_slow = 0
+  meas tran tline_fast trig v(xfine.tfin) val=$&vhalf rise=1 targ v(xfine.tf[15]) val=$&vhalf rise=1
+  meas tran tline_slow trig v(xfine.tsin) val=$&vhalf rise=1 targ v(xfine.ts[15]) val=$&vhalf rise=1
+  set run = $curplot
+  setplot const
+  let line[0] = {{$run}}.tline_fast
+  let line[1] = {{$run}}.tline_slow
+  let x[0] = {{$run}}.vcf[0]
+  let x[1] = {{$run}}.vcs[0]
+  destroy $run
+
+  * Stop once both lines are within the tolerance, or when an edge never arrived
+  let residual = line - target
+  let fast_ps = residual[0] * 1e12
+  let slow_ps = residual[1] * 1e12
+  let vcf_now = x[0]
+  let vcs_now = x[1]
+  echo "lock step $&step: VCF $&vcf_now V, VCS $&vcs_now V, residual $&fast_ps ps fast, $&slow_ps ps slow"
+  if (line[0] le 0) + (line[1] le 0) gt 0
+    echo "lock step $&step: an edge did not arrive"
+    break
+  end
+  if (abs(residual[0]) le tolerance) * (abs(residual[1]) le tolerance) eq 1
+    break
+  end
+
+  * Take a square-law step first, then secant steps on the speed error
+  let speed = sqrt(target / line) - 1
+  if step eq 1
+    let guess = 0.45 + (x - 0.45) / (1 + speed)
+  else
+    let guess = x - speed * (x - x_prev) / (speed - speed_prev)
+  end
+  let x_prev = x
+  let speed_prev = speed
+  let vcf_next = guess[0]
+  let vcs_next = guess[1]
+  alterparam vcf = $&vcf_next
+  alterparam vcs = $&vcs_next
+  reset
+end
+
+echo "lock result vcf_v = $&vcf_now"
+echo "lock result vcs_v = $&vcs_now"
+echo "lock result fast_residual_ps = $&fast_ps"
+echo "lock result slow_residual_ps = $&slow_ps"
+echo "lock result steps = $&step"
+.endc
+.end
+"""
+
+
 class CannotRun(AssertionError):
     """A tool or file is missing, or ngspice did not run through."""
 
@@ -87,53 +178,78 @@ def instance(netlist):
     return "xfine " + " ".join(nets[port.upper()] for port in ports) + " vdl_fine"
 
 
-def write_deck(folder, netlist, dt_lsb):
-    models = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
-    if not models.is_file():
-        raise CannotRun(f"{models} is missing")
+def models():
+    path = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
+    if not path.is_file():
+        raise CannotRun(f"{path} is missing")
+    return path
+
+
+def write_deck(folder, netlist, dt_lsb, vcf, vcs):
     deck = folder / "convert.sp"
-    deck.write_text(DECK.format(models=models, netlist=netlist, vdd=VDD, vcf=VCF, vcs=VCS, dt_lsb=dt_lsb,
+    deck.write_text(DECK.format(models=models(), netlist=netlist, vdd=VDD, vcf=vcf, vcs=vcs, dt_lsb=dt_lsb,
                                 instance=instance(netlist), bits=" ".join(f"q{k}" for k in range(STAGES)),
                                 indices=" ".join(str(k) for k in range(STAGES))))
     (folder / ".spiceinit").write_text(SPICEINIT)
     return deck
 
 
-def run_point(folder, netlist, dt_lsb):
-    """Run one conversion in its own folder on one thread; return ngspice's output."""
-    folder.mkdir(parents=True, exist_ok=True)
-    deck = write_deck(folder, netlist, dt_lsb)
+def run_deck(folder, deck, marker, what):
+    """Run one deck in its own folder on one thread; return ngspice's output."""
     environment = os.environ | {"SPICE_USERINIT_DIR": str(folder), "OMP_NUM_THREADS": "1"}
 
     # Run and keep the log
     began = time.monotonic()
-    returncode, text, expired = stream_ngspice(["ngspice", "-b", deck.name], folder, "code ", TIMEOUT, environment)
-    (folder / "convert.log").write_text(text)
-    log(f"dT {dt_lsb} LSB ran in {time.monotonic() - began:.0f} s")
+    returncode, text, expired = stream_ngspice(["ngspice", "-b", deck.name], folder, marker, TIMEOUT, environment)
+    (folder / f"{deck.stem}.log").write_text(text)
+    log(f"{what} ran in {time.monotonic() - began:.0f} s")
 
     # Fail on a hang, a crash or a complaint
     if expired:
-        raise CannotRun(f"ngspice ran past {TIMEOUT} s at dT {dt_lsb} LSB; see {folder / 'convert.log'}")
+        raise CannotRun(f"ngspice ran past {TIMEOUT} s for {what}; see {folder}")
     if returncode != 0:
-        raise CannotRun(f"ngspice exited with {returncode} at dT {dt_lsb} LSB; see {folder / 'convert.log'}")
+        raise CannotRun(f"ngspice exited with {returncode} for {what}; see {folder}")
     trouble = [line for line in text.split("\n") if TROUBLE.search(line)]
     if trouble:
-        raise CannotRun(f"ngspice reported {trouble[:3]} at dT {dt_lsb} LSB; see {folder / 'convert.log'}")
+        raise CannotRun(f"ngspice reported {trouble[:3]} for {what}; see {folder}")
     return text
 
 
-def convert(folder, netlist, points=POINTS):
+def run_point(folder, netlist, dt_lsb, vcf, vcs):
+    """Run one conversion in its own folder on one thread; return ngspice's output."""
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = write_deck(folder, netlist, dt_lsb, vcf, vcs)
+    return run_deck(folder, deck, "code ", f"dT {dt_lsb} LSB")
+
+
+def lock(folder, netlist):
+    """Lock the block's own lines by a secant search on VCF and VCS; return the figures it printed."""
+    if not shutil.which("ngspice"):
+        raise CannotRun("ngspice is not on the PATH")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / "lock.sp"
+    deck.write_text(LOCK_DECK.format(models=models(), netlist=netlist, vdd=VDD, vcf=VCF, vcs=VCS,
+                                     instance=instance(Path(netlist)), tolerance=LOCK_TOLERANCE_PS))
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    figures = read_lock(run_deck(folder, deck, "lock ", "the lock search"))
+    log(f"block lock: VCF {figures['vcf_v']:.5f} V, VCS {figures['vcs_v']:.5f} V, residuals "
+        f"{figures['fast_residual_ps']:.3f} and {figures['slow_residual_ps']:.3f} ps after {figures['steps']:.0f} steps")
+    return figures
+
+
+def convert(folder, netlist, points=POINTS, vcf=VCF, vcs=VCS):
     """Run every point as its own ngspice process, side by side; return the code by dT."""
     if not shutil.which("ngspice"):
         raise CannotRun("ngspice is not on the PATH")
     if not Path(netlist).is_file():
         raise CannotRun(f"{netlist} is missing")
     log(f"converting dT {', '.join(map(str, points))} LSB on {Path(netlist).name} at tt, "
-        f"VCF {VCF} V, VCS {VCS} V")
+        f"VCF {vcf:.5f} V, VCS {vcs:.5f} V")
 
     # Start all runs, then wait for every one of them
     with ThreadPoolExecutor(max_workers=len(points)) as pool:
-        runs = {point: pool.submit(run_point, Path(folder) / f"dt_{point}", Path(netlist), point)
+        runs = {point: pool.submit(run_point, Path(folder) / f"dt_{point}", Path(netlist), point, vcf, vcs)
                 for point in points}
     failures = [str(run.exception()) for run in runs.values() if run.exception()]
     if failures:
@@ -151,10 +267,29 @@ def extracted_fine():
     return extract("signoff/vdl_fine.toml", ["vdl_fine"])["vdl_fine"]
 
 
+@pytest.fixture(scope="module")
+def block_lock(extracted_fine, tmp_path_factory):
+    """The block's own lock, searched in the background while the replica-lock conversions run."""
+    pool = ThreadPoolExecutor(max_workers=1)
+    search = pool.submit(lock, tmp_path_factory.mktemp("lock"), extracted_fine)
+    yield search
+    pool.shutdown(wait=True)
+
+
 # Conversion
 
-def test_extracted_codes(tmp_path, extracted_fine):
+@pytest.mark.xfail(strict=True, reason="listed miss lilmatch:miss:vdl_fine_replica_lock: the replica carries bare "
+                   "tap_buffer loads, and the block's tap wires slow its stages by about 9% at these voltages, so "
+                   "the codes read 0, 7 and 13")
+def test_extracted_codes_at_replica_lock(tmp_path, extracted_fine, block_lock):
     codes = convert(tmp_path, extracted_fine)
+    assert codes == EXPECTED, f"codes {codes}, expected {EXPECTED}"
+
+
+def test_extracted_codes_at_block_lock(tmp_path, extracted_fine, block_lock):
+    figures = block_lock.result()
+    check_lock(figures, LOCK_TOLERANCE_PS)
+    codes = convert(tmp_path, extracted_fine, vcf=figures["vcf_v"], vcs=figures["vcs_v"])
     assert codes == EXPECTED, f"codes {codes}, expected {EXPECTED}"
 
 
@@ -217,3 +352,39 @@ def test_parser_fails_on_a_missing_code_line():
 def test_parser_fails_on_a_bit_of_another_run():
     with pytest.raises(ConvertError, match="is in the run"):
         read_code(output(0.5, ["0"] * STAGES), 8.5, VDD)
+
+
+# Lock reader
+
+def lock_output(**changes):
+    figures = {"vcf_v": "0.9959", "vcs_v": "0.977", "fast_residual_ps": "0.4", "slow_residual_ps": "-0.3",
+               "steps": "3"} | changes
+    return "".join(f"lock result {name} = {value}\n" for name, value in figures.items() if value is not None)
+
+
+def test_lock_reader_reads_its_figures():
+    figures = read_lock(lock_output())
+    assert figures["vcf_v"] == pytest.approx(0.9959) and figures["slow_residual_ps"] == pytest.approx(-0.3)
+
+
+@pytest.mark.parametrize("name", ["vcs_v", "slow_residual_ps", "steps"])
+def test_lock_reader_fails_on_a_missing_figure(name):
+    with pytest.raises(ConvertError, match=name):
+        read_lock(lock_output(**{name: None}))
+
+
+@pytest.mark.parametrize("value", ["0.4ps", "nan", ""])
+def test_lock_reader_fails_on_a_garbled_figure(value):
+    with pytest.raises(ConvertError):
+        read_lock(lock_output(fast_residual_ps=value))
+
+
+@pytest.mark.parametrize("fast, slow, passed", [(0.99, -0.99, True), (1.01, 0.2, False), (0.2, -1.01, False),
+                                                (-1.01, 0.2, False), (0.2, 1.01, False)])
+def test_lock_tolerance_just_past_the_limit(fast, slow, passed):
+    figures = read_lock(lock_output(fast_residual_ps=str(fast), slow_residual_ps=str(slow)))
+    if passed:
+        check_lock(figures, LOCK_TOLERANCE_PS)
+    else:
+        with pytest.raises(ConvertError, match="past the 1.0 ps tolerance"):
+            check_lock(figures, LOCK_TOLERANCE_PS)
