@@ -4,7 +4,7 @@ PYTHON ?= python3
 BUILD ?= build
 STAMP := $(BUILD)/.installed
 
-.PHONY: all install build check test signoff clean
+.PHONY: all install build check test signoff floorplan clean
 
 all: build
 
@@ -19,6 +19,9 @@ build: $(STAMP)
 
 test: build
 	$(PYTHON) -m pytest -v tests
+
+floorplan: build
+	$(PYTHON) doc/vdl_fine_floorplan.py
 
 CONFIGS := vdl_fine primitives
 

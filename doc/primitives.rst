@@ -35,11 +35,13 @@ Primitives
      - ``res_pair(variant, length, units)``
      - res_pair_s (res_xhigh_po_0p35, 4 µm strips), res_pair_l (res_xhigh_po_0p69, 8 µm strips)
    * - Delay-cell row
-     - ``delay_row(stages)``
-     - delay_row_4, delay_row_18 (the fine stage's line: input dummy, 16 stages, output dummy)
+     - ``delay_row(stages, head=0, bias=False)``
+     - delay_row_4, delay_row_18 (the fine stage's line: input dummy, 16 stages, output dummy); the fine stage builds its two lines with ``head=2, bias=True``
    * - Guard rings
      - ``draw_ring(canvas, kind, inner)``
      - ring_ptap_s, ring_ptap_l, ring_nwell_s, ring_nwell_l, ring_dnw_s, ring_dnw_l
+
+A delay row with ``head`` set runs a second control pair, VCH and VPH, between VSS lines over its first ``head`` cells (the left end dummy first), which take those instead of VC and VP. With ``bias``, a line_decap and a line_bias stand at the row's head on VC and VP, 1.3 µm apart for the n-well spacing, and the bus, its shields and the input run on 4.2 µm past them, where a block lands its control risers. The right end keeps its shield frame.
 
 MOS pairs, mirrors and arrays are drawn from bare units (the generator's ``guard 0``) placed by translation only, so every unit has one orientation. A dummy unit with gate, source and drain on the rail stands at both ends of every row. Sources and drains are routed down and gates up, each by a met1 stub to a met2 track. Every stub reaches the far edge of its channel and every track crosses the whole row, so the A and B nets carry equal metal. A p-tap ring surrounds nfet cells and an n-well ring surrounds pfet cells. Units of a device are placed so that every device's centroid lies on the array's centre: a row is mirrored about its middle, and for two rows the second row exchanges A and B. A ratio with both counts odd has no such placement and is refused.
 
@@ -68,11 +70,11 @@ The layout check reads the built GDS, so it sees what was drawn. Each rule famil
    * - array.orientation, array.dummies
      - one orientation for every body, and a dummy at both ends of every row
    * - wire.equal
-     - metal area per layer of the nets of a group (DA and DB, GA and GB) equal within 1%, traced from each net's label through met1 to met3
+     - metal area per layer of the nets of a group (DA and DB, GA and GB) equal within 1%, traced from each net's label through met1 to met4
    * - row.dummies, row.orientation, row.pitch
-     - an end dummy of the same cell at both ends with its input on VSS, every instance in one orientation, equal pitch
+     - an end dummy of the same cell at both ends with its input on VSS, every instance in one orientation, equal pitch; where the row names a control point, each end dummy also has its neighbour's orientation and control net. Rows are found through sub-cells at their full transform, and two rows of one cell are told apart by their origin's y
    * - shield.sides, shield.length
-     - VSS on both sides of each control line within 0.5 µm, along the whole row
+     - VSS on both sides of each control line within 0.5 µm, along the whole row; a block lists one section per bus, and a net traced from a given point is judged on the line under that point
    * - ring.closed, ring.contacts, ring.ends, ring.metal, ring.implant
      - a closed tap ring, licon gaps at most 0.345 µm and mcon gaps at most 0.365 µm on every side, no long bare end, li and met1 all round
    * - ring.well, ring.dnw

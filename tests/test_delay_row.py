@@ -125,6 +125,35 @@ def test_bad_stage_counts_are_refused(stages):
         delay_row(stages)
 
 
+@pytest.mark.parametrize("head", [-1, 5, True, 1.5])
+def test_head_counts_out_of_range_are_refused(head):
+    log(f"head={head!r}")
+    with pytest.raises(PrimitiveError, match="head.range"):
+        delay_row(4, head=head)
+
+
+def test_row_with_a_bias_head_builds_and_passes(device_cache, tmp_path):
+    log("delay_row 4 with two head cells on VCH and VPH and a bias head")
+    built = delay_row(4, device_cache, head=2, bias=True, name="row_head_4")
+    _, gds, _ = built.write(tmp_path)
+    ports = built.expect["ports"]
+    assert list(ports) == ["IN", "OUT", "T0", "T1", "T2", "VC", "VP", "VCH", "VPH", "VDD", "VSS"]
+    assert ports["IN"][2] == "met3" and ports["IN"][0] == pytest.approx(built.facts["end"] + 0.2)
+    assert len(built.facts["head_origins"]) == 2
+
+    # Check the intent: end dummy and first stage on the head pair, the rest and the bias head on VC and VP
+    text = (tmp_path / "spice" / "row_head_4.spice").read_text()
+    block = text[text.index(".subckt row_head_4 "):].splitlines()
+    nets = {line.split()[0]: line.split() for line in block if line.startswith("X")}
+    assert nets["XDL"][3:5] == ["VCH", "VPH"] and nets["XS0"][3:5] == ["VCH", "VPH"]
+    assert nets["XS1"][3:5] == ["VC", "VP"] and nets["XDR"][3:5] == ["VC", "VP"]
+    assert nets["XLINE_BIAS"][1:3] == ["VC", "VP"] and nets["XLINE_DECAP"][1:3] == ["VC", "VP"]
+
+    log("delay_row 4 with a bias head: rule report")
+    report = run_check(gds, built.expect)
+    assert report.ok, report.text()
+
+
 # Rows
 
 @pytest.mark.parametrize("end,index", [("left", 0), ("right", -1)])

@@ -108,6 +108,17 @@ class Arbiter:
         return found
 
 
+def _mirror_axis(expect):
+    """The axis of the arbiter's two halves: the middle of each tap buffer device and its mirror image."""
+    boxes = {device["name"]: device["box"] for device in expect["devices"]}
+    middles = {round((boxes[name][0] + boxes[name][2] + boxes[twin][0] + boxes[twin][2]) / 4, 4)
+               for name, twin in ((name, name.replace("XBA/", "XBB/")) for name in boxes if name.startswith("XBA/"))
+               if twin in boxes}
+    if len(middles) != 1:
+        raise PrimitiveError(f"arbiter: its tap buffers give no single mirror axis ({sorted(middles)})")
+    return middles.pop()
+
+
 def _read(canvas, path, name):
     """Read a cell's GDS into the block, sharing the subcells that an earlier cell brought in."""
     options = db.LoadLayoutOptions()
@@ -159,10 +170,9 @@ def build(cache_dir=None) -> Built:
     dbu = canvas.layout.dbu
 
     # Place the arbiters about the mirror axis y = 0, A towards the slow row, then the rows
-    a_pin, b_pin = arbiter.ports["A"], arbiter.ports["B"]
-    if abs(a_pin[1] - b_pin[1]) > 1e-6:
-        raise PrimitiveError(f"arbiter: A and B must lie at one height, got {a_pin} and {b_pin}")
-    ay = (a_pin[0] + b_pin[0]) / 2
+    ay = _mirror_axis(arbiter_expect)
+    a_pin = arbiter.ports["A"]
+    b_pin = (round(2 * ay - a_pin[0], 4), a_pin[1])
     top_end = _r270(0.0, ay, arbiter.bbox.left, 0.0)[1]
     bottom_end = _r270(0.0, ay, arbiter.bbox.right, 0.0)[1]
     cell_top = facts["bbox"][3]

@@ -30,9 +30,10 @@ make check    # runs the tests and every signoff run
 |---|---|---|
 | delay_cell | IN OUT VC VP VDD VSS | two current-starved inverters, both edges starved, with MOS capacitors on the internal node in place of the tap load |
 | line_bias | VC VP VDD VSS | the branch that makes VP from VC at the head of a line, a quarter copy of the starving devices |
+| line_decap | VC VP VDD VSS | MOS capacitors on a line's two control nets, at the head of each line |
 | tap_buffer | IN OUT VDD VSS | two inverters, the only load a tap sees |
 | arbiter | A B Q VDD VSS | two tap_buffers, a NAND2 mutex, a metastability filter and a gated SR latch |
-| vdl_fine | START STOP VCS VCF Q[15:0] VDD VSS | schematic only in this release |
+| vdl_fine | START STOP VCS VCF Q[15:0] VDD VSS | the fine stage laid out whole: both lines with their bias heads, the 16 arbiters between them, one deep-n-well ring (`lilmatch.blocks.vdl_fine`) |
 
 For each laid-out cell, `build/` holds:
 
@@ -55,6 +56,8 @@ The matched primitives are built beside the cells, two sizes of each, and signed
 | p-tap, n-well and deep-n-well guard rings | `lilmatch.primitives.rings.draw_ring` | closed ring, contacts at the kit's pitch, metal all round, the n-well and deep-n-well edges |
 | p-tap and n-tap strips under a cell's rails | `lilmatch.primitives.rings.draw_strip` | checked in the cells' DRC |
 
+The fine stage's document (`doc/vdl_fine.rst`) gives its floorplan, ports, area by part, check times, planted faults and the conversion test. `make floorplan` redraws its picture, `doc/vdl_fine_floorplan.png`, from the built GDS.
+
 The primitives document (`doc/primitives.rst`) gives their layout, the rule limits, the sign-off figures at the three corners and the second methods.
 
 The delay cell is sized in code by `lilmatch.sizing.size_delay_cell()` from the two target delays, the mismatch split (2.4 ps for the two followers an edge passes, 0.6 ps for each starving device) and the settling of the virtual rails between the edges of a 2.0 ns pulse, which caps the starving devices' length. The equations, the sizes and the replica lock at every corner are given in the delay-cell document (`doc/delay_cell.rst`). The arbiter takes a grant into its latch only while both buffered requests are high, so the mutex hand-over when the leading pulse falls first is ignored. The arbiter's layout and decisions are given in the arbiter document (`doc/arbiter.rst`). The project's table of the design-review findings, with the test or run that covers each, is `doc/design_review.rst`.
@@ -74,7 +77,7 @@ A cell may ask for its right half to be drawn as the mirror image of its left ha
 
 ## Sign-off
 
-`signoff run signoff/vdl_fine.toml` judges DRC, LVS and PEX of the four cells and every row of the specification. `signoff run signoff/primitives.toml` judges DRC, LVS and PEX of the 23 primitive cells and their project rows (pair offset, mirror ratio, ΔV_BE, resistor ratio, row spread and ring areas) at tt, ss 1.7 V −40 °C and ff 1.9 V 85 °C, and it ends in SIGNOFF PASS. `make check` runs both and prints the time of each. The locked specification lives in `signoff/*.limits.toml` and is copied from the shared lock with `rsync -rl --exclude pending ../shared/lock/ .` whenever it changes. The project's own rows are named `target_*`. Everything not met or not built yet is listed in `signoff/pending`, which CI prints. A row under which nothing fails is removed from that list, which is why the fine stage's LEF and fault rows are not listed while the fine stage has no layout. The planted faults stay open as the project's `lilmatch:fault:*` rows.
+`signoff run signoff/vdl_fine.toml` judges DRC, LVS and PEX of the five cells and of the laid-out fine stage, the area rows, the four layout faults of the fine stage, and every row of the specification. `signoff run signoff/primitives.toml` judges DRC, LVS and PEX of the 23 primitive cells and their project rows (pair offset, mirror ratio, ΔV_BE, resistor ratio, row spread and ring areas) at tt, ss 1.7 V −40 °C and ff 1.9 V 85 °C, and it ends in SIGNOFF PASS. `make check` runs both and prints the time of each. The locked specification lives in `signoff/*.limits.toml` and is copied from the shared lock with `rsync -rl --exclude pending ../shared/lock/ .` whenever it changes. The project's own rows are named `target_*`. Everything not met or not built yet is listed in `signoff/pending`, which CI prints. A row under which nothing fails is removed from that list. The planted faults that are not built yet stay open as the project's `lilmatch:fault:*` rows.
 
 The replica bench (`benches/replica.sp`) builds a 16-stage line of extracted delay cells with a tap_buffer on every tap and a line_bias at its head, for both lines in one transient, and locks them by a secant search on VCF and VCS to 6.2500 ns and 6.6406 ns inside 0.3 V to VDD − 0.3 V. The delay-cell document gives the lock at every corner and the run that made it.
 
@@ -88,4 +91,4 @@ Two benches judge the dense cells as the fine stage uses them. `benches/arbiter_
 
 ## Tests
 
-`python3 -m pytest -v tests` runs the tests: the Tcl and SPICE writers, device generation at two sizes, illegal sizes and kit names, the router, the layout check against cases just past each limit, every primitive at its two sizes with its netlist and rule report, faults edited into copies of the built primitives (a centroid one grid step past 5 nm, a missing dummy, a ring gap of one contact pitch, a shield one cell short), the second methods of ΔV_BE and of the mirror ratio, the repeat bench outside signoff, the sizing equations against a simulated line of extracted cells and at their settling and matching limits, the lock search's failing outcome, the arbiter's decisions on its schematic and on its extracted netlist at every locked corner, the statistical edge model against its windows and against a hand calculation of its variance, the role finder and share arithmetic of the stage_shares bench, the tap-loading sweep on the schematic cells with and without the tap buffers, the net-capacitance reader and pair comparison with a hand sum of one net from the GDS as its second method (`tests/test_netcap.py`), the supply hand figure (`tests/test_supply_hand.py`), the row placer and channel router (`tests/test_layout.py`), and the figure logic of the delay, stage_mc, tap_kick and arbiter_pulses decks, run on stand-in cells whose delays the test sets (`tests/test_bench_logic.py`). A case that fails and stays in as a listed miss is marked as an expected failure, with its reason, and pytest prints it. Each listed miss also stands in `signoff/pending` as a `lilmatch:miss:` row with its best figure.
+`python3 -m pytest -v tests` runs the tests: the Tcl and SPICE writers, device generation at two sizes, illegal sizes and kit names, the router, the layout check against cases just past each limit, every primitive at its two sizes with its netlist and rule report, faults edited into copies of the built primitives (a centroid one grid step past 5 nm, a missing dummy, a ring gap of one contact pitch, a shield one cell short), the second methods of ΔV_BE and of the mirror ratio, the repeat bench outside signoff, the sizing equations against a simulated line of extracted cells and at their settling and matching limits, the lock search's failing outcome, the arbiter's decisions on its schematic and on its extracted netlist at every locked corner, the statistical edge model against its windows and against a hand calculation of its variance, the role finder and share arithmetic of the stage_shares bench, the tap-loading sweep on the schematic cells with and without the tap buffers, the net-capacitance reader and pair comparison with a hand sum of one net from the GDS as its second method (`tests/test_netcap.py`), the supply hand figure (`tests/test_supply_hand.py`), the row placer and channel router (`tests/test_layout.py`), the layout check on a block's hierarchy with mirrored rows, rotated devices, several shielded buses and met4 tap wires (`tests/test_rules_block.py`), the conversion of the extracted fine stage at the replica's lock and at its own lock with the reader of its printed codes (`tests/test_vdl_fine_convert.py`), and the figure logic of the delay, stage_mc, tap_kick and arbiter_pulses decks, run on stand-in cells whose delays the test sets (`tests/test_bench_logic.py`). A case that fails and stays in as a listed miss is marked as an expected failure, with its reason, and pytest prints it. Each listed miss also stands in `signoff/pending` as a `lilmatch:miss:` row with its best figure.
