@@ -31,7 +31,7 @@ This table lists findings R1 to R9 of the design review of the plan, and R10 to 
      - serious
      - With each input dummy on its own line's control, the slow dummy delays START by 415.0 ps and the fast dummy delays STOP by 390.6 ps, so the lead at stage 0 is ΔT − 24.4 ps. Edge k moves to (k + 2) LSB, code 0 becomes two LSB wide and code 15 needs ΔT ≥ 16 LSB. LSB, DNL and end-point INL all hide this shift.
      - Both input dummies take VCF, and method A counts from the pins.
-     - Step 4: code0_width_lsb (1 ± 0.5 LSB) and carry_edge_lsb (16 ± 0.5 LSB) in the edges bench, measured from the pins by method B.
+     - The fine stage's layout (``lilmatch.blocks.vdl_fine``) takes VCF and VPF to both input dummies and the end dummies beside them on each row's second control pair, and LVS against the schematic, where both input dummies take VCF, passes (``signoff run signoff/vdl_fine.toml`` on commit 4994745). tests/test_vdl_fine_convert.py reads codes 0, 8 and 15 at 0.5, 8.5 and 15.5 LSB from the pins on the extracted block at its own lock. Step 4: code0_width_lsb (1 ± 0.5 LSB) and carry_edge_lsb (16 ± 0.5 LSB) in the edges bench, measured from the pins by method B.
    * - R5. A PTAT start current on res_xhigh_po starts the DLL outside its capture range
      - serious
      - With tc1 = −1.47e-3 − 5e-7 · rs (about −2.5e-3/K), a ΔV_BE/R start current is 0.57 of typical at −40 °C with high resistors and 1.6 at 85 °C with low ones. The fast line then starts at 1.76 and 0.62 T_CLK, outside both a nearest-edge window (0.5 to 1.5 T_CLK) and a PFD window (1 to 2 T_CLK). A lock at 2 T_CLK doubles the LSB.

@@ -13,7 +13,7 @@ Floorplan
 
 Each line is one row cell built by ``delay_row(18, head=2, bias=True)``, 20 delay cells at one pitch (13.695 µm) and one orientation. From the left, a row holds an end dummy, the input dummy, stages 0 to 15, the output dummy and a second end dummy. Each end dummy has its input tied to VSS. The end dummy on the left and the input dummy take the fast line's control, VCF and VPF, on a second pair of control lines (VCH and VPH), so that START and STOP are delayed alike (design review R4). The other cells take the line's own control. The slow row is placed mirrored about the x axis and the fast row as drawn, so both rows have their VDD rail towards the arbiters and their VSS rail and control bus towards the ring.
 
-The head of each row holds a line_decap and a line_bias, 1.3 µm apart so that their n-wells keep the kit's spacing. The line_decap is a pair of MOS capacitors, an nfet of 4 × 5.85 × 4 µm on VC and a pfet of 4 × 6.5 × 4 µm on VP, about 0.8 and 0.9 pF. The starving gates of a line's 20 cells already hold about 12 pF on VP, so the line_decap adds local charge for the bias branch rather than most of the capacitance.
+The head of each row holds a line_decap and a line_bias, 1.3 µm apart so that their n-wells keep the kit's spacing. The line_decap is a pair of MOS capacitors, an nfet of 4 × 5.85 × 4 µm on VC and a pfet of 4 × 6.5 × 4 µm on VP, about 0.8 and 0.9 pF. The p starving gates on a line's VP, 18 cells on VPS and 22 on VPF, already hold 700 to 850 µm² of gate, about 6 to 7 pF, so the line_decap adds local charge beside the bias branch rather than most of the capacitance. With 2.5 ns pulses, the slow-minus-fast delay of stage 6 comes out about 4 ps larger than its neighbours', as both falling edges enter the input dummies. Six times this line_decap moved that step by only 0.5 ps (plain ngspice on the schematic of commit 29a615a at its own replica lock, 0.8927 and 0.8829 V), so the step is left to the transfer bench and is listed with the dnl row.
 
 The control bus runs on met3 over each row's n side, with a VSS line on each side of every control line: VSS, VC, VSS, VP, VSS over the whole row and on over the head, and VCH, VSS, VPH, VSS over the end dummy and the input dummy. Left of the head cells, five met4 risers (VSS, VCF, VSS, VPF, VSS) run from the fast row's bus to the slow row's bus. VCF lands on the fast row's VC and VCH and on the slow row's VCH, and VPF on the matching VP lines. The risers land on every VSS line they cross.
 
@@ -67,7 +67,7 @@ TS[k] and TF[k], the outputs of stage k of each line, are labelled on met2 at th
 Area
 ----
 
-The block is 309.7 × 78.2 µm, 24,208 µm², against the specification's 40,000 µm² and the project row ``target_area_vdl_fine`` of 30,000 µm². The split below is printed by ``doc/vdl_fine_floorplan.py`` from the GDS built on commit 2c0f6bb. The lines are the delay cells of both rows with their bus, the arbiters are their 16 cell boxes, and the bias heads include the risers' landing zone.
+The block is 309.7 × 78.2 µm, 24,208 µm², against the specification's 40,000 µm² and the project row ``target_area_vdl_fine`` of 30,000 µm². The split below is printed by ``doc/vdl_fine_floorplan.py`` from the GDS built on commit 4994745. The lines are the delay cells of both rows with their bus, the arbiters are their 16 cell boxes, and the bias heads include the risers' landing zone.
 
 .. list-table::
    :header-rows: 1
@@ -93,7 +93,7 @@ The last part holds about 2,600 µm² of open space at both ends of the arbiter 
 Checks
 ------
 
-``signoff run signoff/vdl_fine.toml`` passes DRC (KLayout deck and Magic), LVS against the flattened schematic and PEX on the block and on every cell. The schematic (``lilmatch/cells/vdl_fine.py``) is written from the intent and holds the end dummies, both bias heads and the four end and input dummies with their controls. The check times below come from that run on commit 2c0f6bb on eight cores, where DRC, LVS and PEX of the five cells and the block run side by side, and from a run of the block alone.
+``signoff run signoff/vdl_fine.toml`` passes DRC (KLayout deck and Magic), LVS against the flattened schematic and PEX on the block and on every cell. The schematic (``lilmatch/cells/vdl_fine.py``) is written from the intent and holds the end dummies, both bias heads and the four end and input dummies with their controls. The check times below come from that run on commit 4994745 on eight cores, where DRC, LVS and PEX of the five cells and the block run side by side, and from runs of each check on the block alone (a configuration that lists only vdl_fine, ``--only drc``, ``lvs`` and ``pex`` in turn, on the same commit). The faults check took 20 s for the four faults.
 
 .. list-table::
    :header-rows: 1
@@ -102,14 +102,14 @@ Checks
      - Block alone
      - Block and cells
    * - DRC
-     - 15 s
-     - 16 s
+     - 18 s
+     - 19 s
    * - LVS
-     - 14 s
      - 16 s
+     - 19 s
    * - PEX
-     - 12 s
-     - 15 s
+     - 14 s
+     - 19 s
 
 lilmatch's own layout check (``python3 -m lilmatch.check``, run by ``make build``) reads the built GDS against ``build/expect/vdl_fine.json`` and writes ``build/reports/vdl_fine.rules.txt``. On the block it checks:
 
@@ -120,7 +120,7 @@ lilmatch's own layout check (``python3 -m lilmatch.check``, run by ``make build`
 - a VSS line within 0.5 µm on both sides of VCS, VPS, VCF and VPF along the whole row, and of the head pairs along the dummies;
 - each arbiter's two tap wires, traced from their labels through met1 to met4, with equal metal on every layer within 1%.
 
-On commit 2c0f6bb all 7523 rows pass. The tap wires of every arbiter have the same metal on every layer (0%).
+On commit 4994745 all 7523 rows pass. The tap wires of every arbiter have the same metal on every layer (0%).
 
 Planted faults
 --------------
@@ -149,7 +149,7 @@ Each fault is a patch under ``tests/faults/`` whose first lines say that it is a
 Conversion
 ----------
 
-``tests/test_vdl_fine_convert.py`` extracts the block with ``signoff extract`` and runs it at tt in plain ngspice, one process and one thread for each point. START and STOP are 2.5 ns pulses with 50 ps edges, and Q is read 12.9 ns after START, when both falling edges have left the lines. The test converts at ΔT = 0.5, 8.5 and 15.5 LSB at two sets of control voltages.
+``tests/test_vdl_fine_convert.py`` extracts the block with ``signoff extract`` and runs it at tt in plain ngspice, one process and one thread for each point. START and STOP are 2.5 ns pulses with 50 ps edges, and Q is read 12.4 ns after the rising edge of START, when both falling edges have left the lines. The test converts at ΔT = 0.5, 8.5 and 15.5 LSB at two sets of control voltages.
 
 .. list-table::
    :header-rows: 1
@@ -159,11 +159,11 @@ Conversion
      - Codes at 0.5, 8.5, 15.5 LSB
    * - Replica lock at tt
      - 0.969 V, 0.953 V
-     - 0, 7, 13 (listed miss)
+     - 0, 7, 14 (listed miss)
    * - The block's own lock
-     - 0.9981 V, 0.9789 V
+     - 0.99817 V, 0.97884 V
      - 0, 8, 15
 
-The replica (``benches/replica.sp``) carries a bare tap_buffer on each tap. In the block, each tap also carries its met4 wire and via stacks, about 4 fF more, so at the replica's voltages the block's stages run 427.0 and 453.8 ps instead of 390.6 and 415.0 ps, and the LSB grows to about 26.8 ps. The test therefore also finds the block's own lock. It runs the replica's secant search on the extracted block, from the input dummy's output to stage 15 of each line, to 1 ps of 6.25 and 6.6406 ns, and converts at the voltages it finds. These figures come from the test on commit 29a615a, with the lock found in four steps. The case at the replica lock stays in the test as a strict expected failure, listed in ``signoff/pending`` as ``lilmatch:miss:vdl_fine_replica_lock``, until the replica carries the block's tap load.
+The replica (``benches/replica.sp``) carries a bare tap_buffer on each tap. In the block, each tap also carries its met4 wire and via stacks, about 4 fF more, so at the replica's voltages the block's stages run 430.2 and 457.1 ps instead of 390.6 and 415.0 ps (the lock search's first step), and the LSB grows to about 26.9 ps. The test therefore also finds the block's own lock. It runs the replica's secant search on the extracted block, from the input dummy's output to stage 15 of each line, to 1 ps of 6.25 and 6.6406 ns, and converts at the voltages it finds. The figures above come from the test on commit 4994745, where the search ended 0.057 and −0.016 ps from the targets after four steps. On commit 29a615a, before the arbiters were centred on their own mirror axis, the replica-lock codes were 0, 7 and 13. The case at the replica lock stays in the test as a strict expected failure, listed in ``signoff/pending`` as ``lilmatch:miss:vdl_fine_replica_lock``, until the replica carries the block's tap load.
 
-On eight cores the test takes about 4 minutes: the lock search runs beside the three conversions at the replica lock, and each run takes 60 to 80 s.
+On eight cores the test took 222 s on commit 4994745: the lock search (135 s for four steps) runs beside the three conversions at the replica lock, and each conversion took 61 to 72 s.

@@ -279,8 +279,8 @@ def block_lock(extracted_fine, tmp_path_factory):
 # Conversion
 
 @pytest.mark.xfail(strict=True, reason="listed miss lilmatch:miss:vdl_fine_replica_lock: the replica carries bare "
-                   "tap_buffer loads, and the block's tap wires slow its stages by about 9% at these voltages, so "
-                   "the codes read 0, 7 and 13")
+                   "tap_buffer loads, and the block's tap wires slow its stages by about 10% at these voltages, so "
+                   "the codes read low")
 def test_extracted_codes_at_replica_lock(tmp_path, extracted_fine, block_lock):
     codes = convert(tmp_path, extracted_fine)
     assert codes == EXPECTED, f"codes {codes}, expected {EXPECTED}"
