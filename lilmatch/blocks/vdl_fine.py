@@ -29,7 +29,7 @@ MET3_AREA_PAD = 0.5       # a met3 pad alone, at the kit's minimum met3 area
 MET1_PAD = 0.32
 PIN_WIDTH = 0.26          # met1 from an arbiter's input to its tap stack
 TAP_WIDTH = 0.4           # met4 tap wires
-SPACE = {"met2": 0.14, "met3": 0.4, "met4": 0.3}
+MET2_SPACE = kitfacts.RULES["met2.space"]
 
 # Control risers on met4 over the rows' left ends: shield, VCF, shield, VPF, shield
 RISER_PITCH = 0.7
@@ -82,7 +82,7 @@ class Arbiter:
         via = kitfacts.RULES["via1.size"] / 2
         along = round((via + kitfacts.RULES["via1.met1_enc_end"]) / self.dbu)
         across = round((via + kitfacts.RULES["via1.met1_enc"]) / self.dbu)
-        reach = round((PAD / 2 + SPACE["met2"]) / self.dbu)
+        reach = round((PAD / 2 + MET2_SPACE) / self.dbu)
         if not (db.Region(db.Box(x - along, y - across, x + along, y + across)) - metal).is_empty():
             return False
         return (self.region["met2"] & db.Region(db.Box(x - reach, y - reach, x + reach, y + reach))).is_empty()
@@ -156,7 +156,7 @@ def build(cache_dir=None) -> Built:
         cache_dir = cache_dir or Path(work) / "devices"
         rows = {line: delay_row(ROW_STAGES, cache_dir, head=HEAD, bias=True, name=f"{line}_line")
                 for line in ("slow", "fast")}
-        arbiter_circuit, arbiter_layout, arbiter_expect, arbiter_gds = built_cell(cache_dir, work, "arbiter")
+        _, arbiter_layout, arbiter_expect, arbiter_gds = built_cell(cache_dir, work, "arbiter")
         canvas = Canvas(NAME)
         for line, row in rows.items():
             path = Path(work) / f"{line}_line.gds"
@@ -338,7 +338,7 @@ def _expectations(ports, rows, arbiter_expect, places, ring, facts):
     row_common = {"cell": "delay_cell", "count": ROW_STAGES + 2, "pitch": facts["pitch"],
                   "tie": {"point": facts["tie"][:2], "layer": facts["tie"][2], "net": "VSS"},
                   "control": {"point": facts["control"][:2], "layer": facts["control"][2]}}
-    bus, width = facts["bus"], facts["line_width"]
+    bus = facts["bus"]
     span = [round(facts["left"], 4), round(facts["right"], 4)]
     head_span = [round(facts["left"], 4), round(facts["origins"][HEAD] - 0.5, 4)]
     x_probe = round(facts["left"] + 1.0, 4)
@@ -353,7 +353,6 @@ def _expectations(ports, rows, arbiter_expect, places, ring, facts):
         shield("fast", span, {"VCF": y_fast + bus["VC"], "VPF": y_fast + bus["VP"]}),
         shield("fast head", head_span, {"VCF": y_fast + bus["VCH"], "VPF": y_fast + bus["VPH"]}),
     ]
-    del width
     return {
         "cell": NAME,
         "ports": ports,
