@@ -88,7 +88,7 @@ The block is 309.7 × 78.2 µm, 24,208 µm², against the specification's 40,000
      - 7,098
      - 6,000
 
-The last part holds about 2,600 µm² of open space at both ends of the arbiter row, because the arbiters are narrower than the lines they read (1,800 µm² left of arbiter 0 and 800 µm² right of arbiter 15).
+``tests/test_floorplan.py`` checks that the parts add up to the block's box and that the arbiter part equals 16 arbiter cells read from the GDS apart from the script. The last part holds about 2,600 µm² of open space at both ends of the arbiter row, because the arbiters are narrower than the lines they read (1,800 µm² left of arbiter 0 and 800 µm² right of arbiter 15).
 
 Checks
 ------

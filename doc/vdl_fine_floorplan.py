@@ -92,7 +92,11 @@ def main(argv=None):
 
     # Read the layout and split its area
     layout = db.Layout()
-    layout.read(args.gds)
+    try:
+        layout.read(args.gds)
+    except RuntimeError as error:
+        print(f"floorplan: {args.gds} is not a readable GDS ({str(error).splitlines()[0]})", file=sys.stderr)
+        return 2
     top = layout.cell("vdl_fine")
     if top is None:
         print(f"floorplan: {args.gds} has no cell vdl_fine", file=sys.stderr)

@@ -91,4 +91,4 @@ Two benches judge the dense cells as the fine stage uses them. `benches/arbiter_
 
 ## Tests
 
-`python3 -m pytest -v tests` runs the tests: the Tcl and SPICE writers, device generation at two sizes, illegal sizes and kit names, the router, the layout check against cases just past each limit, every primitive at its two sizes with its netlist and rule report, faults edited into copies of the built primitives (a centroid one grid step past 5 nm, a missing dummy, a ring gap of one contact pitch, a shield one cell short), the second methods of ΔV_BE and of the mirror ratio, the repeat bench outside signoff, the sizing equations against a simulated line of extracted cells and at their settling and matching limits, the lock search's failing outcome, the arbiter's decisions on its schematic and on its extracted netlist at every locked corner, the statistical edge model against its windows and against a hand calculation of its variance, the role finder and share arithmetic of the stage_shares bench, the tap-loading sweep on the schematic cells with and without the tap buffers, the net-capacitance reader and pair comparison with a hand sum of one net from the GDS as its second method (`tests/test_netcap.py`), the supply hand figure (`tests/test_supply_hand.py`), the row placer and channel router (`tests/test_layout.py`), the layout check on a block's hierarchy with mirrored rows, rotated devices, several shielded buses and met4 tap wires (`tests/test_rules_block.py`), the conversion of the extracted fine stage at the replica's lock and at its own lock with the reader of its printed codes (`tests/test_vdl_fine_convert.py`), and the figure logic of the delay, stage_mc, tap_kick and arbiter_pulses decks, run on stand-in cells whose delays the test sets (`tests/test_bench_logic.py`). A case that fails and stays in as a listed miss is marked as an expected failure, with its reason, and pytest prints it. Each listed miss also stands in `signoff/pending` as a `lilmatch:miss:` row with its best figure.
+`python3 -m pytest -v tests` runs the tests: the Tcl and SPICE writers, device generation at two sizes, illegal sizes and kit names, the router, the layout check against cases just past each limit, every primitive at its two sizes with its netlist and rule report, faults edited into copies of the built primitives (a centroid one grid step past 5 nm, a missing dummy, a ring gap of one contact pitch, a shield one cell short), the second methods of ΔV_BE and of the mirror ratio, the repeat bench outside signoff, the sizing equations against a simulated line of extracted cells and at their settling and matching limits, the lock search's failing outcome, the arbiter's decisions on its schematic and on its extracted netlist at every locked corner, the statistical edge model against its windows and against a hand calculation of its variance, the role finder and share arithmetic of the stage_shares bench, the tap-loading sweep on the schematic cells with and without the tap buffers, the net-capacitance reader and pair comparison with a hand sum of one net from the GDS as its second method (`tests/test_netcap.py`), the supply hand figure (`tests/test_supply_hand.py`), the row placer and channel router (`tests/test_layout.py`), the layout check on a block's hierarchy with mirrored rows, rotated devices, several shielded buses and met4 tap wires (`tests/test_rules_block.py`), the conversion of the extracted fine stage at the replica's lock and at its own lock with the reader of its printed codes (`tests/test_vdl_fine_convert.py`), the fine stage's area by part against its cells (`tests/test_floorplan.py`), and the figure logic of the delay, stage_mc, tap_kick and arbiter_pulses decks, run on stand-in cells whose delays the test sets (`tests/test_bench_logic.py`). A case that fails and stays in as a listed miss is marked as an expected failure, with its reason, and pytest prints it. Each listed miss also stands in `signoff/pending` as a `lilmatch:miss:` row with its best figure.
