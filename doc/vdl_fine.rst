@@ -93,7 +93,7 @@ The block is 309.7 × 78.2 µm, 24,208 µm², against the specification's 40,000
 Checks
 ------
 
-``signoff run signoff/vdl_fine.toml`` passes DRC (KLayout deck and Magic), LVS against the flattened schematic and PEX on the block and on every cell. The schematic (``lilmatch/cells/vdl_fine.py``) is written from the intent and holds the end dummies, both bias heads and the four end and input dummies with their controls. The check times below come from that run on commit 4994745 on eight cores, where DRC, LVS and PEX of the five cells and the block run side by side, and from runs of each check on the block alone (a configuration that lists only vdl_fine, ``--only drc``, ``lvs`` and ``pex`` in turn, on the same commit). The faults check took 20 s for the four faults.
+``signoff run signoff/vdl_fine.toml`` passes DRC (KLayout deck and Magic), LVS against the flattened schematic and PEX on the block and on every cell. The schematic (``lilmatch/cells/vdl_fine.py``) is written from the intent and holds both bias heads, the four end dummies and the two input dummies with their controls. The check times below come from that run on commit 4994745 on eight cores, where DRC, LVS and PEX of the five cells and the block run side by side, and from runs of each check on the block alone (a configuration that lists only vdl_fine, ``--only drc``, ``lvs`` and ``pex`` in turn, on the same commit). The faults check took 20 s for the four faults.
 
 .. list-table::
    :header-rows: 1
@@ -134,7 +134,7 @@ Each fault is a patch under ``tests/faults/`` whose first lines say that it is a
      - What the patch does
      - Caught by
    * - arbiter_inputs_crossed
-     - mirrors arbiter 7 about the row axis, so A takes the fast tap and B the slow tap
+     - mirrors arbiter 7 about the row axis, so A takes the fast tap and B the slow tap, and takes Q[7] from that arbiter's own Q
      - LVS of the block
    * - dnw_ring_cut
      - cuts a 2 µm gap across the n-well ring over the deep n-well's right edge
@@ -164,6 +164,6 @@ Conversion
      - 0.99817 V, 0.97884 V
      - 0, 8, 15
 
-The replica (``benches/replica.sp``) carries a bare tap_buffer on each tap. In the block, each tap also carries its met4 wire and via stacks, about 4 fF more, so at the replica's voltages the block's stages run 430.2 and 457.1 ps instead of 390.6 and 415.0 ps (the lock search's first step), and the LSB grows to about 26.9 ps. The test therefore also finds the block's own lock. It runs the replica's secant search on the extracted block, from the input dummy's output to stage 15 of each line, to 1 ps of 6.25 and 6.6406 ns, and converts at the voltages it finds. The figures above come from the test on commit 4994745, where the search ended 0.057 and −0.016 ps from the targets after four steps. On commit 29a615a, before the arbiters were centred on their own mirror axis, the replica-lock codes were 0, 7 and 13. The case at the replica lock stays in the test as a strict expected failure, listed in ``signoff/pending`` as ``lilmatch:miss:vdl_fine_replica_lock``, until the replica carries the block's tap load.
+The replica (``benches/replica.sp``) carries a bare tap_buffer on each tap. In the block, each tap also carries its met4 wire and via stacks: the extracted wire capacitance of a tap net is 13.3 fF, against 8.1 fF for a delay cell's OUT and the next cell's IN alone (``lilmatch.netcap`` on the netlists of commit 29a615a). So at the replica's voltages the block's stages run 430.2 and 457.1 ps instead of 390.6 and 415.0 ps (the lock search's first step), and the LSB grows to about 26.9 ps. The test therefore also finds the block's own lock. It runs a secant search like the replica's on the extracted block, from the input dummy's output to stage 15 of each line, to 1 ps of 6.25 and 6.6406 ns, and converts at the voltages it finds. The figures above come from the test on commit 4994745, where the search ended 0.057 and −0.016 ps from the targets after four steps. On commit 29a615a, before the arbiters were centred on their own mirror axis, the replica-lock codes were 0, 7 and 13. The case at the replica lock stays in the test as a strict expected failure, listed in ``signoff/pending`` as ``lilmatch:miss:vdl_fine_replica_lock``, until the replica carries the block's tap load.
 
 On eight cores the test took 222 s on commit 4994745: the lock search (135 s for four steps) runs beside the three conversions at the replica lock, and each conversion took 61 to 72 s.
