@@ -8,7 +8,7 @@ from pathlib import Path
 from lilmatch import netlist, primitives
 from lilmatch.blocks import vdl_fine
 from lilmatch.cells import arbiter, delay_cell, line_bias, line_decap, tap_buffer
-from lilmatch.layout import RowBuilder, expectations
+from lilmatch.layout import build_module
 
 LAID_OUT = {
     "delay_cell": delay_cell,
@@ -21,15 +21,9 @@ BLOCKS = dict(vdl_fine.CELLS)
 
 
 def build_cell(name, module, out):
-    circuit = module.circuit()
+    circuit, cell, expect = build_module(name, module, out / "devices")
     netlist.write(circuit, out / "spice" / f"{name}.spice")
-    n_row, p_row = module.floorplan(circuit)
-    cell = RowBuilder(name, circuit, n_row, p_row, out / "devices", through=getattr(module, "THROUGH", ()),
-                      mirror=getattr(module, "MIRROR", False),
-                      pairs=getattr(module, "MIRROR_NETS", ()),
-                      apart=getattr(module, "APART", None)).build()
     cell.write(out / "gds" / f"{name}.gds")
-    expect = expectations(cell, getattr(module, "PAIRS", ()))
     (out / "expect" / f"{name}.json").write_text(json.dumps(expect, indent=1) + "\n")
     return cell
 

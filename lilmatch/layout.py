@@ -329,3 +329,13 @@ def expectations(cell_layout, pairs=()):
         "devices": devices,
         "pairs": [dict(pair) for pair in pairs],
     }
+
+
+def build_module(name, module, cache_dir):
+    """Place and route the cell that a module of lilmatch.cells describes; return intent, layout, expectations."""
+    circuit = module.circuit()
+    n_row, p_row = module.floorplan(circuit)
+    cell = RowBuilder(name, circuit, n_row, p_row, cache_dir, through=getattr(module, "THROUGH", ()),
+                      mirror=getattr(module, "MIRROR", False), pairs=getattr(module, "MIRROR_NETS", ()),
+                      apart=getattr(module, "APART", None)).build()
+    return circuit, cell, expectations(cell, getattr(module, "PAIRS", ()))

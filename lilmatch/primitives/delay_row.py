@@ -9,7 +9,7 @@ import klayout.db as db
 from lilmatch import kit as kitfacts
 from lilmatch.cells import delay_cell
 from lilmatch.circuit import Circuit
-from lilmatch.layout import RowBuilder, expectations
+from lilmatch.layout import build_module
 from lilmatch.primitives import Built, PrimitiveError
 from lilmatch.placement import RAIL_WIDTH
 from lilmatch.primitives.draw import Canvas
@@ -92,15 +92,10 @@ class CellPorts:
 
 def built_cell(cache_dir, work, name=CELL):
     """Build a cell as lilmatch.build does; return its intent, layout, expectations and GDS path."""
-    module = importlib.import_module(f"lilmatch.cells.{name}")
-    circuit = module.circuit()
-    n_row, p_row = module.floorplan(circuit)
-    cell = RowBuilder(name, circuit, n_row, p_row, cache_dir, through=getattr(module, "THROUGH", ()),
-                      mirror=getattr(module, "MIRROR", False), pairs=getattr(module, "MIRROR_NETS", ()),
-                      apart=getattr(module, "APART", None)).build()
+    circuit, cell, expect = build_module(name, importlib.import_module(f"lilmatch.cells.{name}"), cache_dir)
     path = Path(work) / f"{name}.gds"
     cell.write(path)
-    return circuit, cell, expectations(cell), path
+    return circuit, cell, expect, path
 
 
 def _check_stages(stages):
