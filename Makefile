@@ -30,6 +30,9 @@ signoff: build
 	  start=$$(date +%s); \
 	  signoff run signoff/$$config.toml || exit 1; \
 	  echo "signoff: $$config took $$(( $$(date +%s) - start )) s"; \
+	  if [ $$config = vdl_fine ]; then \
+	    $(PYTHON) -m lilmatch.model_yield build/signoff/vdl_fine/report.json signoff/pending || exit 1; \
+	  fi; \
 	done
 
 check: test signoff
