@@ -123,7 +123,7 @@ def read_subcircuit(text, name):
             number(words[3].split("=")[-1])
             passives.append(line)
         else:
-            raise ShareError(f"line {where}: '{line}' is an element that the delay cell does not hold")
+            raise ShareError(f"line {where}: '{line}' is an element that the share analysis does not hold")
     return Subcircuit(lines[start].split()[1], ports, tuple(fingers), tuple(passives))
 
 
@@ -175,15 +175,19 @@ def classify(subcircuit, cell_roles):
     return found
 
 
-def probe(subcircuit, classified, name, parameter):
+def probe(subcircuit, classified, name, parameter, defaults=None):
     """A copy of the subcircuit under NAME with a gate shift source in series with each role's gates.
 
     Fingers under no role, the MOS capacitors, keep their own gate. The source of role R lies between the role's gate net and a new net that takes the gates of
-    all its fingers, and holds the parameter PARAMETER(R) (V).
+    all its fingers, and holds the parameter PARAMETER(R) (V). defaults, a dict of parameter
+    names and values, makes those subcircuit parameters that each instance can set.
     """
     nets = {net.lower() for finger in subcircuit.fingers for net in (finger.drain, finger.gate, finger.source, finger.body)}
     nets |= {port.lower() for port in subcircuit.ports}
-    gates, lines = {}, [f".subckt {name} {' '.join(subcircuit.ports)}"]
+    header = f".subckt {name} {' '.join(subcircuit.ports)}"
+    if defaults:
+        header += " params: " + " ".join(f"{key}={value}" for key, value in defaults.items())
+    gates, lines = {}, [header]
     for role, fingers in classified.items():
         gate = f"shifted_{role.lower()}"
         if gate in nets:
