@@ -101,6 +101,116 @@ Each of these was built, extracted and simulated with ``signoff sim`` on working
 * The released floorplan before held and held_n were kept off the tracks beside the mutex nets (commit 16750fa). Its offset lay between −1.84 and −1.36 ps, its state offset between 3.19 and 6.77 ps, and 3 to 5 of 24 pulse decisions were wrong at each corner. Keeping them apart cut their coupling to the mutex nets from 5.0 to 3.7 fF, and xa and xb moved from 7.5% to 12.1% apart.
 * The gates, latch and output at half width (0.5 and 1.0 µm). The arbiters drew 0.66 mA instead of 0.73 mA at 8.5 LSB, but the offset at tt was −3.38 ps, and at ss 1.7 V −40 °C the offset search found no decision to bracket. It was not kept.
 
+Offset shares
+-------------
+
+``benches/arbiter_shares.py`` splits the arbiter's offset spread into the shares of its devices, as the stage_shares bench does for the delay cell. Each device of the schematic (the tap buffers' devices taken apart for A and B, the two units of a cross-coupled device together) is a role. The bench puts a gate-shift source of ±10 mV on one role in its own copy of the extracted arbiter, finds that copy's offset at its pins by bisection from both starting states, and takes the sensitivity in ps/mV. Every arbiter is driven by its own two delay cells at VC = 1.0 V with 19 fF pin loads, as in arbiter_offset, and the transients run without mismatch so that the copies differ only in their shift. In a mismatch sample the bench also reads each role's input-referred sigma from 30 copies at VDD/2, and a role's share is its sensitivity times that sigma. A group's share is the root-sum-square of its A and B roles, and the model sigma is that of every role, for the starting state that gives the larger one. At a corner without mismatch it measures only the A buffer's first inverter, for the hand check.
+
+These figures come from ``signoff run signoff/vdl_fine.toml`` on commit 47a86a8, at tt in its two share samples. The released cells are those of commit 309c41b.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - Devices
+     - Sample 1 (ps)
+     - Sample 2 (ps)
+     - Row (ps)
+   * - buffer_first
+     - first inverter of both tap buffers
+     - 7.28
+     - 5.56
+     - 1.5
+   * - request
+     - MNAR, MPAR, MNBR, MPBR
+     - 3.70
+     - 4.88
+     - 1.2
+   * - buffer_second
+     - second inverter of both tap buffers
+     - 2.35
+     - 2.12
+     - 0.9
+   * - pair_n
+     - cross-coupled n units
+     - 2.35
+     - 1.78
+     - 0.9
+   * - pair_p
+     - cross-coupled p units
+     - 0.26
+     - 0.30
+     - none
+   * - gating, latch, filter, output
+     - every other device
+     - 0.06 to 0.13
+     - 0.07 to 0.16
+     - none
+   * - model sigma
+     - all roles
+     - 8.75
+     - 7.86
+     - 2.5 (stretch)
+
+The model sigma agrees with the 8.38 ps that arbiter_offset measured over 40 samples in the same run. Four devices carry nearly all of it, one on each edge that the decision passes. The first n device of a tap buffer turns on as its pin rises through its threshold, so its offset is its threshold's spread over the pin's slope: 0.354 ps/mV at tt and 0.436 ps/mV at ss 1.7 V −40 °C, on input-referred sigmas of 11.0 and 14.5 mV. The p device of the second inverter (0.15 ps/mV), the request n device (0.13 to 0.15 ps/mV, 18.8 to 24.9 mV) and the cross-coupled n units (0.10 ps/mV) follow, each on the edge of a node whose wiring slows it. The first p device, the filter, the gating and the latch add less than 0.2 ps each, so the latch's state moves the offset only systematically (the state offset below) and not through its mismatch.
+
+As a second method, the summed sensitivity of the A buffer's first inverter is compared with one over the slope of A at VDD/2, the convention of the stage bench (row target_arbiter_share_hand_check, 0.667 to 1.5). The ratio is 1.22 to 1.49 over the five corners (1.49 at ss 1.7 V 85 °C, close to the bound). The bench also prints the ratio with the slope read where the buffer's inner node crosses VDD/2, which comes on A's flattening top and gives 0.60 to 0.72. The device acts between the two points.
+
+A schematic probe outside sign-off, with Pelgrom sigmas in place of the copies, gave the same order of devices, with the later stages at half the extracted sensitivity (inner node 0.079 against 0.156 ps/mV, request 0.064 against 0.135 ps/mV). The extracted wiring on the inner node and on ra and rb (29 fF) slows the edges that those devices see.
+
+Designs tried against the spread
+--------------------------------
+
+Each design below enlarges the tap buffer's first n device, the largest share, within the arbiter's area row (312 µm²). A tap buffer's first inverter is also the load of every tap, so the delay cell's load twin was resized with it to keep rise and fall matched. Each design was built on a working copy of commit 309c41b and run with ``signoff run signoff/vdl_fine.toml`` (designs 1 and 4) or with ``signoff sim`` on the arbiter_offset, arbiter_pairs and delay benches (designs 2 and 3). None kept every row that the released cells meet, so the released cells stay as they are.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Design
+     - First inverter (W/L, µm)
+     - Load twin (W/L, µm)
+     - Offset sigma, 40 samples
+     - Offset
+     - Rows lost
+   * - Released (309c41b)
+     - n 1.0/0.3, p 2.0/0.3
+     - n 0.42/0.3, p 2.4/0.3
+     - 8.38 ps
+     - −0.87 to −0.41 ps
+     - none
+   * - 1
+     - n 2 × 1.0/0.3, p 0.5/0.15
+     - n 1.42/0.3, p 0.65/0.3
+     - 6.39 ps
+     - +4.00 to +6.94 ps
+     - arbiter offset; rise and fall 2.13% at ff 1.9 V −40 °C
+   * - 2
+     - n 1.0/0.6, p 1.0/0.15
+     - n 1.42/0.3, p 0.9/0.3
+     - 6.65 ps
+     - −3.68 ps at tt
+     - arbiter offset; rise and fall 3.91% and pulse width 10.16% at ff 1.9 V −40 °C
+   * - 3
+     - n 2 × 1.0/0.3, p 2 × 1.0/0.3
+     - n 1.42/0.3, p 2.4/0.3
+     - 6.92 ps
+     - −0.76 ps at tt
+     - rise and fall 2.56% at ss 1.7 V 85 °C
+   * - 4
+     - as design 3
+     - n 1.42/0.3, p 3.0/0.3, starving devices 5% wider
+     - 6.78 ps
+     - −0.88 to −0.46 ps
+     - stage_shares stopped in one sample; supply 1.81 to 1.84 mA
+
+Designs 1 and 2 changed the widths of the two rows' end devices by different amounts, so the channel router placed the mutex's nets on other tracks. xa and xb then differed by 17.4% and 22.3%, and the offset moved by several picoseconds. Design 3 grew both rows by one finger, which kept every track and every pair figure of the released arbiter. For design 3, eight load twins were run through the delay bench at the five corners. The best (design 4's twin) held rise and fall within 1.94%, but the heavier twin cut the fast end's margin to 0.175 at ss 1.7 V 85 °C against the row's 0.2, and design 4 widened the starving devices by 5% to restore it (0.215). In design 4 the stage_shares bench stopped in its second sample, with a measure of the slow line's fall out of its window at the bench's fixed control voltages, and that was not followed further. Its cells drew 1.81 to 1.84 mA against 1.74 to 1.77 mA. Design 1's lighter tap load lowered the arbiters' current to 0.695 mA (1.717 mA in all at 8.5 LSB).
+
+A two-input set and reset gate (the grant and the other side's request) would take two gate loads off each request net. It is enough by causality, because a hand-over to A starts only after B's request has fallen. It was laid out (285 µm² with the two request units) but not extracted, because the router then needed one more channel track and, with the larger first inverter, exceeded the area row.
+
+The edge model (``python3 -m lilmatch.model_yield``, 20,000 draws, seed 1) gives an INL yield of 0.787 for the released cells, 0.916 for design 1 and 0.892 for design 4, and DNL yields of 0.017, 0.100 and 0.070. With the stage at 2.59 ps, an INL yield of 0.95 needs the arbiter under about 5.5 ps and a DNL yield of 0.90 under about 2.45 ps. For a 1.2 ps share per side, the first n device alone would need about 4 µm² of gate at the measured sigmas, some 35 fF on every tap.
+
+The designs leave the resolution time constant, the state offset and the 1 ps decisions as they were, because none of them touches the mutex or the latch (design 4: τ 49.4 to 225.0 ps, state offset 2.39 to 5.33 ps, 3 of 24 wrong at every corner). The share table shows that the latch's mismatch adds nothing, so the state offset comes from the layout's coupling of held and held_n into the mutex, and τ from the cross-coupled devices' current at ss 1.7 V −40 °C.
+
 Decisions
 ---------
 

@@ -448,6 +448,90 @@ The resolution time constant misses 100 ps at both ss corners, where the cross-c
 
 As a second method, the offset at tt was compared with a plain sweep of the source skew in 0.5 ps steps on the same deck, outside sign-off, with the delay cell of design 2 at VC = 1.0 V and 18 fF on each pin: the decision flipped between −4.24 and −3.73 ps from Q = 0 (bisection −3.83 ps) and between 4.09 and 4.61 ps from Q = 1 (bisection 4.20 ps).
 
+Offset shares and the fine stage's current
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The arbiter_shares bench (``benches/arbiter_shares.py``) gives each device's share of the offset spread. The arbiter document describes it, with the four designs tried against the spread. These figures come from ``signoff run signoff/vdl_fine.toml`` on commit 47a86a8, whose cells are those of commit 309c41b.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Figure
+     - Limit
+     - Measured
+     - Status
+   * - target_arbiter_share_buffer_first
+     - tap buffers' first inverters
+     - at most 1.5 ps
+     - 5.56 to 7.28 ps
+     - missed
+   * - target_arbiter_share_request
+     - mutex request devices
+     - at most 1.2 ps
+     - 3.70 to 4.88 ps
+     - missed
+   * - target_arbiter_share_buffer_second
+     - tap buffers' second inverters
+     - at most 0.9 ps
+     - 2.12 to 2.35 ps
+     - missed
+   * - target_arbiter_share_pair_n
+     - cross-coupled n units
+     - at most 0.9 ps
+     - 1.78 to 2.35 ps
+     - missed
+   * - target_arbiter_share_model_sigma
+     - all roles (stretch)
+     - at most 2.5 ps
+     - 7.86 to 8.75 ps
+     - printed
+   * - target_arbiter_share_hand_check
+     - sensitivity against the slope of A
+     - 0.667 to 1.5
+     - 1.22 to 1.49
+     - met
+   * - target_model_inl_yield
+     - edge model at the measured sigmas
+     - at least 0.95
+     - 0.787
+     - missed
+   * - target_model_dnl_yield
+     - edge model at the measured sigmas
+     - at least 0.90
+     - 0.017
+     - missed
+
+The two model rows are the project's own and are judged after the sign-off run by ``python3 -m lilmatch.model_yield``, which reads the stage_mc and arbiter_offset figures of all 40 samples of that run (2.589 and 8.376 ps), draws 20,000 curves with seed 1 and compares the yields with the rows. A missed row must stand in ``signoff/pending`` as a ``lilmatch:miss:`` row. The DNL row asks more than the specification, which holds DNL at nominal only.
+
+The current is that of the supply_cells bench in the same run, at ΔT = 8.5 LSB, and the charge is that current times the 6.25 ns conversion period.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - Current (mA)
+     - Charge per conversion
+     - Per cell
+   * - Delay cells (36)
+     - 0.966
+     - 6.04 pC
+     - 168 fC
+   * - Arbiters (16)
+     - 0.715
+     - 4.47 pC
+     - 279 fC
+   * - Line bias (2)
+     - 0.059
+     - 0.37 pC
+     - 183 fC
+   * - Total
+     - 1.739
+     - 10.87 pC
+     -
+
+The total lies over the specification's 1.5 mA for the whole fine stage before the block's tap wires (about 4 fF on each of 32 taps, some 0.04 mA) are added, and over the project's 1.0 mA row. The delay cells' charge is mostly their followers' gates, which the stage-delay spread sizes, and the arbiters' is mostly the request and mutex nets, which switch in every conversion. Of the designs tried against the spread, design 1 drew 1.717 mA and design 4 1.81 to 1.84 mA.
+
 Decisions under pulses
 ~~~~~~~~~~~~~~~~~~~~~~
 
@@ -795,5 +879,7 @@ Every deck was timed on one core (``taskset -c N ngspice -b run.sp`` in a copy o
 The whole ``signoff run signoff/vdl_fine.toml`` on commit c154f27 took 8 min 21 s on eight cores and 64.3 core-minutes (user time), and ``signoff run signoff/primitives.toml`` took 50 s and 3.1 core-minutes. The plan's budget is 100 core-minutes for all of CI and 75 s on one core for each transfer_mc sample. No deck is over a budget of its own, and the characterisation benches leave about 25 core-minutes for the tests, the primitives and the fine stage's benches. ``.ci/run`` on a clean clone of commit 3cca2d7 took 1026 s on eight cores and 2646 s on two (``taskset -c 0,1``), where the 60-minute limit and the plan's 55 minutes on two cores hold.
 
 Two decks came with the dense cells. supply_cells took 63 to 67 s of user time per ΔT on one core (``taskset``, measured on the cells of commit c4de7fe), three runs, about 3.3 core-minutes. arbiter_pairs reads a netlist and takes 0.2 s. The whole ``signoff run signoff/vdl_fine.toml`` took 529 s on eight cores on commit 16750fa (54.4 core-minutes of user time in a run of the same tree before the bench voltages were set to the new lock) and 541 s on six cores (``taskset -c 2-7``) on commit bf7a341, and ``signoff run signoff/primitives.toml`` took 31 s. ``.ci/run`` on a clean clone took 1930 s on two cores (``taskset -c 0,1``, commit bf7a341) and 739 s on eight (commit 4cc0628, which changes only documents and the tests' extraction helper), inside the 60-minute limit and the plan's 55 minutes on two cores.
+
+The arbiter_shares bench took 21 to 25 s at each corner, where it measures only the hand check, and 250 and 252 s in each of its two samples (28 ngspice runs of up to eight arbiters, 469 arbiter transients), about 10.5 core-minutes in all. The whole ``signoff run signoff/vdl_fine.toml`` took 10 min 26 s on eight cores and 58.7 core-minutes of user time on commit 47a86a8.
 
 Note that this will not hold once the fine stage's transfer_mc runs 40 samples at up to 75 s each (50 core-minutes). stage_mc was cut from two 16-stage lines to two 10-stage lines, which halved its samples (41.6 s to 21.3 s), and the rest of the 100 core-minutes must come from arbiter_offset's samples (about 20 core-minutes), which the compact arbiter's bench can take over, or from fewer characterisation samples once transfer_mc measures the same spreads on the whole stage.
