@@ -197,25 +197,10 @@ def deck(header, netlist, vdd, roles, vectors):
 
 def read_copies(path, groups):
     """Each group's copies as three currents each, from one wrdata file."""
-    if not path.is_file():
-        fail(f"ngspice wrote no {path.name}")
-    rows = [line.split() for line in path.read_text().split("\n") if line.strip()]
-    if len(rows) != 4:
-        fail(f"{path.name} holds {len(rows) - 1} sweep points, not 3")
-    names = [name.lower() for name in rows[0]]
-    columns = {}
-    for index, name in enumerate(names[1:], start=1):
-        try:
-            columns[name] = [float(row[index]) for row in rows[1:]]
-        except (ValueError, IndexError):
-            fail(f"{path.name}: column {name} is not three numbers")
-    currents = {}
-    for group in groups:
-        wanted = [f"vcopy_{group}_{index:02d}#branch" for index in range(COPIES)]
-        if missing := [name for name in wanted if name not in columns]:
-            fail(f"{path.name} lacks {missing[0]}")
-        currents[group] = [tuple(columns[name]) for name in wanted]
-    return currents
+    try:
+        return shares.read_copies(path, groups, COPIES)
+    except shares.ShareError as error:
+        fail(str(error))
 
 
 def main():

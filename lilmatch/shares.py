@@ -291,3 +291,26 @@ def input_sigma(currents, step):
     if gain <= 0:
         raise ShareError("the copies show no transconductance")
     return spread / gain * 1e3, gain, abs(mean)
+
+
+def read_copies(path, groups, count):
+    """Each group's COUNT copies as three currents each, from one wrdata file of a copies deck."""
+    if not path.is_file():
+        raise ShareError(f"ngspice wrote no {path.name}")
+    rows = [line.split() for line in path.read_text().split("\n") if line.strip()]
+    if len(rows) != 4:
+        raise ShareError(f"{path.name} holds {len(rows) - 1} sweep points, not 3")
+    names = [name.lower() for name in rows[0]]
+    columns = {}
+    for index, name in enumerate(names[1:], start=1):
+        try:
+            columns[name] = [float(row[index]) for row in rows[1:]]
+        except (ValueError, IndexError):
+            raise ShareError(f"{path.name}: column {name} is not three numbers") from None
+    currents = {}
+    for group in groups:
+        wanted = [f"vcopy_{group}_{index:02d}#branch" for index in range(count)]
+        if missing := [name for name in wanted if name not in columns]:
+            raise ShareError(f"{path.name} lacks {missing[0]}")
+        currents[group] = [tuple(columns[name]) for name in wanted]
+    return currents

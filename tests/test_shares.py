@@ -188,3 +188,34 @@ def test_input_sigma_needs_three_copies():
 def test_input_sigma_refuses_garbled_copies(copies, step, words):
     with pytest.raises(ShareError, match=words):
         shares.input_sigma(copies, step)
+
+
+# Copies read from a wrdata file
+
+def copies_file(folder, text):
+    path = folder / "copies.txt"
+    path.write_text(text)
+    return path
+
+
+GOOD_COPIES = ("v-sweep vcopy_mn1_00#branch vcopy_mn1_01#branch\n"
+               "-1e-3 1.0e-6 1.1e-6\n0 2.0e-6 2.2e-6\n1e-3 3.0e-6 3.3e-6\n")
+
+
+def test_copies_are_read_per_group(tmp_path):
+    currents = shares.read_copies(copies_file(tmp_path, GOOD_COPIES), ["mn1"], 2)
+    log(f"mn1 copies: {currents['mn1']}")
+    assert currents == {"mn1": [(1.0e-6, 2.0e-6, 3.0e-6), (1.1e-6, 2.2e-6, 3.3e-6)]}
+
+
+@pytest.mark.parametrize("text, words", [
+    (None, "ngspice wrote no copies.txt"),
+    (GOOD_COPIES.rsplit("\n", 2)[0] + "\n", "holds 2 sweep points, not 3"),
+    (GOOD_COPIES.replace("2.2e-6", "2.2.e-6"), "column vcopy_mn1_01#branch is not three numbers"),
+    (GOOD_COPIES.replace("vcopy_mn1_01", "vcopy_mn2_01"), "lacks vcopy_mn1_01#branch"),
+])
+def test_bad_copies_file_fails(tmp_path, text, words):
+    path = tmp_path / "copies.txt" if text is None else copies_file(tmp_path, text)
+    with pytest.raises(ShareError, match=words.replace(".", r"\.")):
+        shares.read_copies(path, ["mn1"], 2)
+    log(f"refused: {words}")
