@@ -152,7 +152,7 @@ These figures come from ``signoff run signoff/vdl_fine.toml`` on commit 47a86a8,
      - 7.86
      - 2.5 (stretch)
 
-The model sigma agrees with the 8.38 ps that arbiter_offset measured over 40 samples in the same run. Four devices carry nearly all of it, one on each edge that the decision passes. The first n device of a tap buffer turns on as its pin rises through its threshold, so its offset is its threshold's spread over the pin's slope: 0.354 ps/mV at tt and 0.436 ps/mV at ss 1.7 V −40 °C, on input-referred sigmas of 11.0 and 14.5 mV. The p device of the second inverter (0.15 ps/mV), the request n device (0.13 to 0.15 ps/mV, 18.8 to 24.9 mV) and the cross-coupled n units (0.10 ps/mV) follow, each on the edge of a node whose wiring slows it. The first p device, the filter, the gating and the latch add less than 0.2 ps each, so the latch's state moves the offset only systematically (the state offset below) and not through its mismatch.
+The model sigma agrees with the 8.38 ps that arbiter_offset measured over 40 samples in the same run. Four devices carry nearly all of it, one on each edge that the decision passes. The first n device of a tap buffer turns on as its pin rises through its threshold, so its offset is its threshold's spread over the pin's slope: 0.354 to 0.357 ps/mV at tt and 0.436 ps/mV at ss 1.7 V −40 °C. Its input-referred sigma read 14.5 and 11.0 mV in the two samples. The p device of the second inverter (0.15 ps/mV), the request n device (0.13 to 0.15 ps/mV, 18.8 to 24.9 mV) and the cross-coupled n units (0.10 ps/mV) follow, each on the edge of a node whose wiring slows it. The first p device, the filter, the gating and the latch add less than 0.2 ps each, so the latch's state moves the offset only systematically (the state offset below) and not through its mismatch.
 
 As a second method, the summed sensitivity of the A buffer's first inverter is compared with one over the slope of A at VDD/2, the convention of the stage bench (row target_arbiter_share_hand_check, 0.667 to 1.5). The ratio is 1.22 to 1.49 over the five corners (1.49 at ss 1.7 V 85 °C, close to the bound). The bench also prints the ratio with the slope read where the buffer's inner node crosses VDD/2, which comes on A's flattening top and gives 0.60 to 0.72. The device acts between the two points.
 
