@@ -4,7 +4,7 @@ PYTHON ?= python3
 BUILD ?= build
 STAMP := $(BUILD)/.installed
 
-.PHONY: all install build check test signoff floorplan clean
+.PHONY: all install build check test signoff floorplan sweep clean
 
 all: build
 
@@ -22,6 +22,13 @@ test: build
 
 floorplan: build
 	$(PYTHON) doc/vdl_fine_floorplan.py
+
+# Sweep the extracted fine stage at tt on the GDS of the last build, without building first
+SWEEP_JOBS ?= 4
+
+sweep:
+	$(PYTHON) benches/sweep.py --jobs $(SWEEP_JOBS)
+	$(PYTHON) doc/vdl_fine_transfer.py
 
 CONFIGS := vdl_fine primitives
 

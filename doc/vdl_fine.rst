@@ -157,13 +157,12 @@ Conversion
    * - Control voltages
      - VCF, VCS
      - Codes at 0.5, 8.5, 15.5 LSB
-   * - Replica lock at tt
-     - 0.969 V, 0.953 V
-     - 0, 7, 14 (listed miss)
+   * - Replicas' lock at tt, with the block's tap load
+     - 0.995701 V, 0.976923 V
+     - 0, 8, 15
    * - The block's own lock
      - 0.99817 V, 0.97884 V
      - 0, 8, 15
 
-The replica (``benches/replica.sp``) carries a bare tap_buffer on each tap. In the block, each tap also carries its met4 wire and via stacks: the extracted wire capacitance of a tap net is 13.3 fF, against 8.1 fF for a delay cell's OUT and the next cell's IN alone (``lilmatch.netcap`` on the netlists of commit 29a615a). So at the replica's voltages the block's stages run 430.2 and 457.1 ps instead of 390.6 and 415.0 ps (the lock search's first step), and the LSB grows to about 26.9 ps. The test therefore also finds the block's own lock. It runs a secant search like the replica's on the extracted block, from the input dummy's output to stage 15 of each line, to 1 ps of 6.25 and 6.6406 ns, and converts at the voltages it finds. The figures above come from the test on commit 4994745, where the search ended 0.057 and −0.016 ps from the targets after four steps. On commit 29a615a, before the arbiters were centred on their own mirror axis, the replica-lock codes were 0, 7 and 13. The case at the replica lock stays in the test as a strict expected failure, listed in ``signoff/pending`` as ``lilmatch:miss:vdl_fine_replica_lock``, until the replica carries the block's tap load.
+The first pair is the transfer bench's lock at tt (``tests/cases/transfer_tt_lock.txt``). The second comes from a secant search like the replica's on the extracted block itself, from the input dummy's output to stage 15 of each line, to 1 ps of 6.25 and 6.6406 ns. The codes above come from the test on the working tree of the transfer bench, before it was committed (184 s on eight cores beside other runs). With a bare tap_buffer on each replica tap, as ``benches/replica.sp`` still has, the replicas lock at 0.969 and 0.953 V at tt, and there the block read 0, 7 and 14, because each tap net of the block carries 13.3 fF of wire against 9.1 fF for a cell's OUT, the next cell's IN and a tap_buffer's input.
 
-On eight cores the test took 222 s on commit 4994745: the lock search (135 s for four steps) runs beside the three conversions at the replica lock, and each conversion took 61 to 72 s.

@@ -9,13 +9,13 @@ from pathlib import Path
 
 import pytest
 
-from conftest import extract, log, stream_ngspice
+from conftest import ROOT, extract, log, stream_ngspice
 from lilmatch.convert import STAGES, ConvertError, check_lock, read_code, read_codes, read_lock
+from lilmatch.transfer_decks import printed
 
 VDD = 1.8
-# Replica locks at tt on the extracted cells (benches/replica.sp)
-VCF = 0.969
-VCS = 0.953
+# Lock of the replicas with the block's own tap load at tt (benches/transfer.py, tests/cases/transfer_tt_lock.txt)
+LOCK_CASE = ROOT / "tests" / "cases" / "transfer_tt_lock.txt"
 # The block's own lines to 1 ps of their 16-stage targets, so the LSB is within 2 ps / 16
 LOCK_TOLERANCE_PS = 1.0
 POINTS = (0.5, 8.5, 15.5)
@@ -229,7 +229,8 @@ def lock(folder, netlist):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / "lock.sp"
-    deck.write_text(LOCK_DECK.format(models=models(), netlist=netlist, vdd=VDD, vcf=VCF, vcs=VCS,
+    vcf, vcs = replica_lock()
+    deck.write_text(LOCK_DECK.format(models=models(), netlist=netlist, vdd=VDD, vcf=vcf, vcs=vcs,
                                      instance=instance(Path(netlist)), tolerance=LOCK_TOLERANCE_PS))
     (folder / ".spiceinit").write_text(SPICEINIT)
     figures = read_lock(run_deck(folder, deck, "lock ", "the lock search"))
@@ -238,7 +239,7 @@ def lock(folder, netlist):
     return figures
 
 
-def convert(folder, netlist, points=POINTS, vcf=VCF, vcs=VCS):
+def convert(folder, netlist, points=POINTS, vcf=None, vcs=None):
     """Run every point as its own ngspice process, side by side; return the code by dT."""
     if not shutil.which("ngspice"):
         raise CannotRun("ngspice is not on the PATH")
@@ -278,11 +279,18 @@ def block_lock(extracted_fine, tmp_path_factory):
 
 # Conversion
 
-@pytest.mark.xfail(strict=True, reason="listed miss lilmatch:miss:vdl_fine_replica_lock: the replica carries bare "
-                   "tap_buffer loads, and the block's tap wires slow its stages by about 10% at these voltages, so "
-                   "the codes read low")
+def replica_lock():
+    """VCF and VCS of the recorded replica lock."""
+    if not LOCK_CASE.is_file():
+        raise CannotRun(f"{LOCK_CASE} is missing")
+    text = "\n".join(line for line in LOCK_CASE.read_text().splitlines() if not line.startswith("*"))
+    figures = printed(text, ("vcf_v", "vcs_v"))
+    return figures["vcf_v"], figures["vcs_v"]
+
+
 def test_extracted_codes_at_replica_lock(tmp_path, extracted_fine, block_lock):
-    codes = convert(tmp_path, extracted_fine)
+    vcf, vcs = replica_lock()
+    codes = convert(tmp_path, extracted_fine, vcf=vcf, vcs=vcs)
     assert codes == EXPECTED, f"codes {codes}, expected {EXPECTED}"
 
 

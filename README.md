@@ -14,6 +14,7 @@ You need these tools on PATH, and the sky130A kit under `$PDK_ROOT` (default `/o
 | klayout | placement, routing and the layout check (Python module `klayout.db`) |
 | signoff | the project's sign-off; only a last line of `SIGNOFF PASS` is signed off |
 | Python 3.11 | the package, with numpy, scipy, klayout and pytest from PyPI |
+| matplotlib | only `make sweep`'s picture (`pip install -e ".[doc]"`); CI does not draw it |
 
 Two commands do all the set-up and every check on a fresh machine:
 
@@ -56,7 +57,7 @@ The matched primitives are built beside the cells, two sizes of each, and signed
 | p-tap, n-well and deep-n-well guard rings | `lilmatch.primitives.rings.draw_ring` | closed ring, contacts at the kit's pitch, metal all round, the n-well and deep-n-well edges |
 | p-tap and n-tap strips under a cell's rails | `lilmatch.primitives.rings.draw_strip` | checked in the cells' DRC |
 
-The fine stage's document (`doc/vdl_fine.rst`) gives its floorplan, ports, area by part, check times, planted faults and the conversion test. `make floorplan` redraws its picture, `doc/vdl_fine_floorplan.png`, from the built GDS.
+The fine stage's document (`doc/vdl_fine.rst`) gives its floorplan, ports, area by part, check times, planted faults, the conversion test and the transfer curve by both methods at every corner. `make floorplan` redraws its picture, `doc/vdl_fine_floorplan.png`, from the built GDS. `make sweep` runs the full transfer sweep of the extracted block at tt in 2 ps steps outside CI and redraws `doc/vdl_fine_transfer.png` with its tables.
 
 The primitives document (`doc/primitives.rst`) gives their layout, the rule limits, the sign-off figures at the three corners and the second methods.
 
@@ -77,9 +78,11 @@ A cell may ask for its right half to be drawn as the mirror image of its left ha
 
 ## Sign-off
 
-`signoff run signoff/vdl_fine.toml` judges DRC, LVS and PEX of the five cells and of the laid-out fine stage, the area rows, the four layout faults of the fine stage, and every row of the specification. `signoff run signoff/primitives.toml` judges DRC, LVS and PEX of the 23 primitive cells and their project rows (pair offset, mirror ratio, ΔV_BE, resistor ratio, row spread and ring areas) at tt, ss 1.7 V −40 °C and ff 1.9 V 85 °C, and it ends in SIGNOFF PASS. `make check` runs both and prints the time of each. After the fine stage's run it judges the edge model's INL and DNL yields at the stage and arbiter spreads that the run measured (`python3 -m lilmatch.model_yield build/signoff/vdl_fine/report.json signoff/pending`, rows target_model_inl_yield and target_model_dnl_yield), and it fails when a missed row is not listed in `signoff/pending` as a `lilmatch:miss:` row or a met row still is. The locked specification lives in `signoff/*.limits.toml` and is copied from the shared lock with `rsync -rl --exclude pending ../shared/lock/ .` whenever it changes. The project's own rows are named `target_*`. Everything not met or not built yet is listed in `signoff/pending`, which CI prints. A row under which nothing fails is removed from that list. The planted faults that are not built yet stay open as the project's `lilmatch:fault:*` rows.
+`signoff run signoff/vdl_fine.toml` judges DRC, LVS and PEX of the five cells and of the laid-out fine stage, the area rows, the four layout faults and the two transfer faults of the fine stage, and every row of the specification. `signoff run signoff/primitives.toml` judges DRC, LVS and PEX of the 23 primitive cells and their project rows (pair offset, mirror ratio, ΔV_BE, resistor ratio, row spread and ring areas) at tt, ss 1.7 V −40 °C and ff 1.9 V 85 °C, and it ends in SIGNOFF PASS. `make check` runs both and prints the time of each. After the fine stage's run it judges the edge model's INL and DNL yields at the stage and arbiter spreads that the run measured (`python3 -m lilmatch.model_yield build/signoff/vdl_fine/report.json signoff/pending`, rows target_model_inl_yield and target_model_dnl_yield), and it fails when a missed row is not listed in `signoff/pending` as a `lilmatch:miss:` row or a met row still is. The locked specification lives in `signoff/*.limits.toml` and is copied from the shared lock with `rsync -rl --exclude pending ../shared/lock/ .` whenever it changes. The project's own rows are named `target_*`. Everything not met or not built yet is listed in `signoff/pending`, which CI prints. A row under which nothing fails is removed from that list. The planted faults that are not built yet stay open as the project's `lilmatch:fault:*` rows.
 
 The replica bench (`benches/replica.sp`) builds a 16-stage line of extracted delay cells with a tap_buffer on every tap and a line_bias at its head, for both lines in one transient, and locks them by a secant search on VCF and VCS to 6.2500 ns and 6.6406 ns inside 0.3 V to VDD − 0.3 V. The delay-cell document gives the lock at every corner and the run that made it.
+
+The transfer bench (`benches/transfer.py`) locks two replica lines that carry the fine stage's own tap and inner-net wire, finds the arbiters' offsets from both latch states at the lock, and runs the extracted block once; `lilmatch.transfer` turns the tap crossings and offsets into the 16 code edges and the rows lsb, dnl, inl_high, inl_low, arbiter_offset, lock_fast and lock_slow at every corner (method A). The edges bench (`benches/edges.py`) converts on the block in 2 ps steps about edges 0, 7 and 15 and holds them within 3 ps of method A's at tt, ss 1.7 V −40 °C and ff 1.9 V 85 °C (method B), with the width of code 0, the carry edge and the kick of the decisions on the slow line.
 
 The central cells are characterised on their extracted views by further benches in the same configuration: the delay cell's stage delay against VC, lock range, rise and fall and pulse width at every corner (`benches/delay.sp`), its stage-delay spread over 40 mismatch samples (`benches/stage_mc.sp`) and the share of each device in it (`benches/stage_shares.py`), the arbiter's offset, spread and resolution time constant (`benches/arbiter_offset.sp`) and the share of each device in its spread (`benches/arbiter_shares.py`), its decisions under pulses (`benches/arbiter_pulses.sp`), and the next stage's delay against the arbiter's decision (`benches/tap_kick.sp`). The characterisation document (`doc/characterisation.rst`) gives each figure with its margin, the designs of the delay cell that were tried, the statistical edge model (`python3 -m lilmatch.edge_model`) and the single-core run time of every deck.
 
@@ -91,4 +94,4 @@ Two benches judge the dense cells as the fine stage uses them. `benches/arbiter_
 
 ## Tests
 
-`python3 -m pytest -v tests` runs the tests: the Tcl and SPICE writers, device generation at two sizes, illegal sizes and kit names, the router, the layout check against cases just past each limit, every primitive at its two sizes with its netlist and rule report, faults edited into copies of the built primitives (a centroid one grid step past 5 nm, a missing dummy, a ring gap of one contact pitch, a shield one cell short), the second methods of ΔV_BE and of the mirror ratio, the repeat bench outside signoff, the sizing equations against a simulated line of extracted cells and at their settling and matching limits, the lock search's failing outcome, the arbiter's decisions on its schematic and on its extracted netlist at every locked corner, the statistical edge model against its windows and against a hand calculation of its variance, the role finder and share arithmetic of the stage_shares bench, the arbiter_shares bench's roles, groups, search and hand ratio, with its decks run on stand-in cells (`tests/test_arbiter_shares.py`), the model-yield step against reports just past each row (`tests/test_model_yield.py`), the tap-loading sweep on the schematic cells with and without the tap buffers, the net-capacitance reader and pair comparison with a hand sum of one net from the GDS as its second method (`tests/test_netcap.py`), the supply hand figure (`tests/test_supply_hand.py`), the row placer and channel router (`tests/test_layout.py`), the layout check on a block's hierarchy with mirrored rows, rotated devices, several shielded buses and met4 tap wires (`tests/test_rules_block.py`), the conversion of the extracted fine stage at the replica's lock and at its own lock with the reader of its printed codes (`tests/test_vdl_fine_convert.py`), the fine stage's area by part against its cells (`tests/test_floorplan.py`), and the figure logic of the delay, stage_mc, tap_kick and arbiter_pulses decks, run on stand-in cells whose delays the test sets (`tests/test_bench_logic.py`). A case that fails and stays in as a listed miss is marked as an expected failure, with its reason, and pytest prints it. Each listed miss also stands in `signoff/pending` as a `lilmatch:miss:` row with its best figure.
+`python3 -m pytest -v tests` runs the tests: the Tcl and SPICE writers, device generation at two sizes, illegal sizes and kit names, the router, the layout check against cases just past each limit, every primitive at its two sizes with its netlist and rule report, faults edited into copies of the built primitives (a centroid one grid step past 5 nm, a missing dummy, a ring gap of one contact pitch, a shield one cell short), the second methods of ΔV_BE and of the mirror ratio, the repeat bench outside signoff, the sizing equations against a simulated line of extracted cells and at their settling and matching limits, the lock search's failing outcome, the arbiter's decisions on its schematic and on its extracted netlist at every locked corner, the statistical edge model against its windows and against a hand calculation of its variance, the role finder and share arithmetic of the stage_shares bench, the arbiter_shares bench's roles, groups, search and hand ratio, with its decks run on stand-in cells (`tests/test_arbiter_shares.py`), the model-yield step against reports just past each row (`tests/test_model_yield.py`), the tap-loading sweep on the schematic cells with and without the tap buffers, the net-capacitance reader and pair comparison with a hand sum of one net from the GDS as its second method (`tests/test_netcap.py`), the supply hand figure (`tests/test_supply_hand.py`), the row placer and channel router (`tests/test_layout.py`), the layout check on a block's hierarchy with mirrored rows, rotated devices, several shielded buses and met4 tap wires (`tests/test_rules_block.py`), the conversion of the extracted fine stage at the replicas' lock and at its own lock with the reader of its printed codes (`tests/test_vdl_fine_convert.py`), the transfer analysis and the transfer and edges benches' decks against cases just past each window, swapped lines, a doubled LSB, garbled edge files and a hand-worked edge (`tests/test_transfer.py`), the block's transient at two time steps (`tests/test_transfer_step.py`), the fine stage's area by part against its cells (`tests/test_floorplan.py`), and the figure logic of the delay, stage_mc, tap_kick and arbiter_pulses decks, run on stand-in cells whose delays the test sets (`tests/test_bench_logic.py`). A case that fails and stays in as a listed miss is marked as an expected failure, with its reason, and pytest prints it. Each listed miss also stands in `signoff/pending` as a `lilmatch:miss:` row with its best figure.
