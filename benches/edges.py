@@ -10,6 +10,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from lilmatch import transfer  # noqa: E402
+from lilmatch.bench_env import Bench  # noqa: E402
 from lilmatch.transfer_decks import (BLOCK_STOP_NS, READ_AFTER_NS, BlockRun, block_deck, method_a,  # noqa: E402
                                      read_bit, run)
 
@@ -22,24 +23,8 @@ EACH_SIDE = 3
 NO_EDGE = 1000.0
 
 
-def say(message):
-    print(f"edges: {message}", flush=True)
-
-
-def fail(message):
-    print(f"edges: cannot measure: {message}", file=sys.stderr, flush=True)
-    sys.exit(1)
-
-
-def environment():
-    names = ("SIGNOFF_NETLIST", "SIGNOFF_HEADER", "SIGNOFF_DIR", "SIGNOFF_VDD")
-    if missing := [name for name in names if not os.environ.get(name)]:
-        fail(f"{', '.join(missing)} not set; run this bench under signoff")
-    paths = [Path(os.environ[name]) for name in names[:3]]
-    for path in paths:
-        if not path.exists():
-            fail(f"{path} does not exist")
-    return (*paths, float(os.environ["SIGNOFF_VDD"]))
+BENCH = Bench("edges")
+say, fail = BENCH.say, BENCH.fail
 
 
 def sweep_runs(measured, lsb_ps):
@@ -61,7 +46,7 @@ def sweep_runs(measured, lsb_ps):
 
 
 def main():
-    netlist, header, folder, vdd = environment()
+    netlist, header, folder, vdd = BENCH.environment()
     started = time.time()
     say(f"corner {os.environ.get('SIGNOFF_CORNER', '?')}")
     try:

@@ -10,6 +10,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from lilmatch import transfer  # noqa: E402
+from lilmatch.bench_env import Bench  # noqa: E402
 from lilmatch.transfer_decks import method_a  # noqa: E402
 
 FIGURES = ("lsb_ps", "dnl_lsb", "inl_max_lsb", "inl_min_lsb", "inl_in_window", "dnl_in_window", "offset_lsb",
@@ -17,28 +18,12 @@ FIGURES = ("lsb_ps", "dnl_lsb", "inl_max_lsb", "inl_min_lsb", "inl_in_window", "
            "block_fast_ps", "block_slow_ps", "fast_stage_ps", "slow_stage_ps")
 
 
-def say(message):
-    print(f"transfer: {message}", flush=True)
-
-
-def fail(message):
-    print(f"transfer: cannot measure: {message}", file=sys.stderr, flush=True)
-    sys.exit(1)
-
-
-def environment():
-    names = ("SIGNOFF_NETLIST", "SIGNOFF_HEADER", "SIGNOFF_DIR")
-    if missing := [name for name in names if not os.environ.get(name)]:
-        fail(f"{', '.join(missing)} not set; run this bench under signoff")
-    paths = [Path(os.environ[name]) for name in names]
-    for path in paths:
-        if not path.exists():
-            fail(f"{path} does not exist")
-    return paths
+BENCH = Bench("transfer")
+say, fail = BENCH.say, BENCH.fail
 
 
 def main():
-    netlist, header, folder = environment()
+    netlist, header, folder, _ = BENCH.environment()
     started = time.time()
     say(f"corner {os.environ.get('SIGNOFF_CORNER', '?')}")
 

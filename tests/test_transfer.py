@@ -7,6 +7,7 @@ import pytest
 
 from conftest import ROOT, log
 from lilmatch import transfer, transfer_decks
+from lilmatch.bench_env import Bench
 from lilmatch.transfer import (INNER_NETS, STAGES, Crossings, Loads, TransferError, agreement, context_loads,
                                edges, figures, grid, kick, read_edges, read_results, swept_edge, write_edges)
 from lilmatch.transfer_decks import (BlockRun, block_deck, block_instance, context_cell, lock_deck, offset_deck,
@@ -652,3 +653,33 @@ def test_block_deck_presets_every_latch_and_sets_each_run():
     assert "meas tran b7_0_tap_slow_7 when v(xfine.ts[7])=$&vhalf rise=1" in lines
     assert not [line for line in lines if line.startswith("meas tran b7_0_fast_")]
     assert sum(line.startswith("meas tran a_") for line in lines) == 2 + 2 * STAGES
+
+
+# Signoff environment
+
+def test_bench_environment_reads_the_run(tmp_path, monkeypatch):
+    for name in ("netlist", "header"):
+        (tmp_path / name).write_text("*\n")
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "netlist"))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.7")
+    assert Bench("transfer").environment() == (tmp_path / "netlist", tmp_path / "header", tmp_path, 1.7)
+
+
+@pytest.mark.parametrize("name, value", [("SIGNOFF_NETLIST", None), ("SIGNOFF_DIR", "missing"), ("SIGNOFF_VDD", "1.8 V")])
+def test_bench_environment_fails_on_a_missing_or_garbled_entry(tmp_path, monkeypatch, capsys, name, value):
+    for entry in ("netlist", "header"):
+        (tmp_path / entry).write_text("*\n")
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "netlist"))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    if value is None:
+        monkeypatch.delenv(name)
+    else:
+        monkeypatch.setenv(name, str(tmp_path / value) if name == "SIGNOFF_DIR" else value)
+    with pytest.raises(SystemExit) as stopped:
+        Bench("edges").environment()
+    assert stopped.value.code == 1
+    assert "edges: cannot measure" in capsys.readouterr().err
