@@ -20,7 +20,7 @@ SWEPT = ((0, "zero"), (7, "one"), (15, "zero"))
 STEP_PS = 2.0
 EACH_SIDE = 3
 # A figure that fails every row, for an edge that a sweep did not hold
-NO_EDGE = 1000.0
+NO_EDGE = transfer.NOT_MEASURED
 
 
 BENCH = Bench("edges")
@@ -86,6 +86,11 @@ def main():
         # Compare the methods
         wanted = {edge: derived["mean"][edge] for edge, _ in SWEPT}
         error, worst = transfer.agreement(swept, wanted)
+    except transfer.LockMissed as missed:
+        say(f"{missed}; every figure is printed as {NO_EDGE:g}")
+        for name in ("edge_error_ps", "code0_width_lsb", "carry_edge_lsb", "kick_ps"):
+            print(f"{name} = {NO_EDGE:.4f}", flush=True)
+        return
     except transfer.TransferError as error:
         fail(str(error))
 

@@ -32,6 +32,13 @@ def main():
         measured = method_a(folder, header, netlist, say)
         found, curve = transfer.figures(measured.crossings, measured.offsets, measured.lock)
         transfer.write_edges(folder / "edges_a.txt", measured.crossings.sums(), measured.offsets)
+    except transfer.LockMissed as missed:
+        # Print the lock, so that its rows fail on the residual, and fail every figure of the block
+        say(f"{missed}; every figure of the block is printed as {transfer.NOT_MEASURED:g}")
+        found = transfer.unmeasured_figures(missed.lock)
+        for name in FIGURES:
+            print(f"{name} = {found[name]:.6g}", flush=True)
+        return
     except transfer.TransferError as error:
         fail(str(error))
 

@@ -176,6 +176,42 @@ class Crossings:
         return float(np.mean(self.stages(line)[1:])) - TARGET_STAGE_PS[line]
 
 
+# Lock
+
+# A lock further off than this leaves no transfer curve worth measuring: 1 ps in each stage
+LOCK_USABLE_PS = 16.0
+# A figure that fails every row of the transfer, for a curve that was not measured
+NOT_MEASURED = 1000.0
+
+
+class LockMissed(TransferError):
+    """A lock search that left a line too far from its target for the block to be measured."""
+
+    def __init__(self, lock, message):
+        super().__init__(message)
+        self.lock = lock
+
+
+def check_lock(lock):
+    """Raise LockMissed when either replica ends more than LOCK_USABLE_PS from its target."""
+    for line in LINES:
+        residual = lock[f"{line}_residual_ps"]
+        if not abs(residual) <= LOCK_USABLE_PS:
+            raise LockMissed(lock, f"the {line} replica ended {residual:.3f} ps from its target, "
+                                   f"past the {LOCK_USABLE_PS:g} ps in which the block is measured")
+
+
+def unmeasured_figures(lock):
+    """The lock's own figures, and a failing value in place of every figure of the block."""
+    found = {name: NOT_MEASURED for name in (
+        "lsb_ps", "dnl_lsb", "inl_max_lsb", "offset_lsb", "offset_ps", "offset_zero_ps", "offset_one_ps",
+        "block_fast_ps", "block_slow_ps", "fast_stage_ps", "slow_stage_ps")}
+    found.update({"inl_min_lsb": -NOT_MEASURED, "inl_in_window": 0, "dnl_in_window": 0,
+                  "lock_fast_ps": lock["fast_residual_ps"], "lock_slow_ps": lock["slow_residual_ps"],
+                  "vcf_v": lock["vcf_v"], "vcs_v": lock["vcs_v"]})
+    return found
+
+
 # Method A
 
 def edges(crossings, offsets):

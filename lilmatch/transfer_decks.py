@@ -8,7 +8,8 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from lilmatch import shares
-from lilmatch.transfer import INNER_NETS, LINES, STAGES, Crossings, TransferError, context_loads, read_results
+from lilmatch.transfer import (INNER_NETS, LINES, STAGES, Crossings, TransferError, check_lock, context_loads,
+                               read_results)
 
 ROOT = Path(__file__).resolve().parents[1]
 REPLICA = ROOT / "benches" / "replica.sp"
@@ -318,6 +319,7 @@ def method_a(folder, header, netlist, say=print):
     lock = read_lock(run(folder, "lock.sp", lock_deck(header, netlist, folder / "context.spice", loads), say))
     say(f"lock: VCF {lock['vcf_v']:.5f} V, VCS {lock['vcs_v']:.5f} V, residuals {lock['fast_residual_ps']:.3f} "
         f"and {lock['slow_residual_ps']:.3f} ps after {lock['steps']:.0f} steps")
+    check_lock(lock)
 
     # Find the offsets from both states
     offsets = read_offsets(run(folder, "offsets.sp", offset_deck(header, netlist, lock, loads), say))

@@ -1,5 +1,6 @@
 """Transfer analysis tests."""
 
+import math
 import re
 
 import numpy as np
@@ -8,6 +9,7 @@ import pytest
 from conftest import ROOT, log
 from lilmatch import transfer, transfer_decks
 from lilmatch.bench_env import Bench
+from lilmatch.edge_model import SPEC
 from lilmatch.transfer import (INNER_NETS, STAGES, Crossings, Loads, TransferError, agreement, context_loads,
                                edges, figures, grid, kick, read_edges, read_results, swept_edge, write_edges)
 from lilmatch.transfer_decks import (BlockRun, block_deck, block_instance, context_cell, lock_deck, offset_deck,
@@ -683,3 +685,32 @@ def test_bench_environment_fails_on_a_missing_or_garbled_entry(tmp_path, monkeyp
         Bench("edges").environment()
     assert stopped.value.code == 1
     assert "edges: cannot measure" in capsys.readouterr().err
+
+
+# Lock too far off to measure the block
+
+@pytest.mark.parametrize("line, residual, usable", [
+    ("fast", 16.0, True), ("fast", 16.001, False), ("fast", -16.001, False),
+    ("slow", -16.0, True), ("slow", 16.001, False), ("slow", -622.859, False), ("slow", math.nan, False),
+])
+def test_lock_check_either_side_of_the_usable_residual(line, residual, usable):
+    lock = dict(LOCK, **{f"{line}_residual_ps": residual})
+    if usable:
+        transfer.check_lock(lock)
+    else:
+        with pytest.raises(transfer.LockMissed, match=f"the {line} replica") as missed:
+            transfer.check_lock(lock)
+        assert missed.value.lock is lock
+
+
+def test_unmeasured_figures_fail_every_row_but_keep_the_lock():
+    found = transfer.unmeasured_figures(dict(LOCK, slow_residual_ps=622.859))
+    log(found)
+    assert found["lock_slow_ps"] == 622.859 and found["lock_fast_ps"] == LOCK["fast_residual_ps"]
+    assert found["vcf_v"] == LOCK["vcf_v"] and found["vcs_v"] == LOCK["vcs_v"]
+    assert not SPEC.lsb_low <= found["lsb_ps"] <= SPEC.lsb_high
+    assert found["dnl_lsb"] > SPEC.dnl
+    assert found["inl_max_lsb"] > SPEC.inl_high and found["inl_min_lsb"] < SPEC.inl_low
+    assert abs(found["offset_lsb"]) > 0.2
+    assert abs(found["block_fast_ps"]) > 0.5 and abs(found["block_slow_ps"]) > 0.5
+    assert found["inl_in_window"] == 0 and found["dnl_in_window"] == 0
