@@ -882,4 +882,6 @@ Two decks came with the dense cells. supply_cells took 63 to 67 s of user time p
 
 The arbiter_shares bench took 21 to 25 s at each corner, where it measures only the hand check, and 250 and 252 s in each of its two samples (28 ngspice runs of up to eight arbiters, 469 arbiter transients), about 10.5 core-minutes in all. The whole ``signoff run signoff/vdl_fine.toml`` took 10 min 26 s on eight cores and 58.7 core-minutes of user time on commit 47a86a8.
 
+The transfer and edges benches of the fine stage came next (the fine-stage document gives their run times). In the CI run of commit ff038bd on eight cores, the fine stage's spec check took 970 s and its faults check 551 s, with the two transfer faults, and ``.ci/run`` took 2068 s. The whole ``signoff run signoff/vdl_fine.toml`` beside the sweep and other runs (commit ff038bd's working tree) took 104 core-minutes of user time, so CI is now over the plan's 100 core-minutes.
+
 Note that this will not hold once the fine stage's transfer_mc runs 40 samples at up to 75 s each (50 core-minutes). stage_mc was cut from two 16-stage lines to two 10-stage lines, which halved its samples (41.6 s to 21.3 s), and the rest of the 100 core-minutes must come from arbiter_offset's samples (about 20 core-minutes), which the compact arbiter's bench can take over, or from fewer characterisation samples once transfer_mc measures the same spreads on the whole stage.

@@ -164,5 +164,199 @@ Conversion
      - 0.99817 V, 0.97884 V
      - 0, 8, 15
 
-The first pair is the transfer bench's lock at tt (``tests/cases/transfer_tt_lock.txt``). The second comes from a secant search like the replica's on the extracted block itself, from the input dummy's output to stage 15 of each line, to 1 ps of 6.25 and 6.6406 ns. The codes above come from the test on the working tree of the transfer bench, before it was committed (184 s on eight cores beside other runs). With a bare tap_buffer on each replica tap, as ``benches/replica.sp`` still has, the replicas lock at 0.969 and 0.953 V at tt, and there the block read 0, 7 and 14, because each tap net of the block carries 13.3 fF of wire against 9.1 fF for a cell's OUT, the next cell's IN and a tap_buffer's input.
+The first pair is the transfer bench's lock at tt (``tests/cases/transfer_tt_lock.txt``). The second comes from a secant search like the replica's on the extracted block itself, from the input dummy's output to stage 15 of each line, to 1 ps of 6.25 and 6.6406 ns. The codes above come from the test in the CI run of commit ff038bd. With a bare tap_buffer on each replica tap, as ``benches/replica.sp`` still has, the replicas lock at 0.969 and 0.953 V at tt, and there the block read 0, 7 and 14, because each tap net of the block carries 13.3 fF of wire against 9.1 fF for a cell's OUT, the next cell's IN and a tap_buffer's input.
+
+Transfer curve
+--------------
+
+The transfer rows are measured on the extracted block at every locked corner by two methods. Method A derives the 16 code edges from the stage delays of one transient and from the arbiters' offsets. Method B finds three of the edges directly, with the block converting in 2 ps steps of ΔT. Both start from rest, with START and STOP as 2.5 ns pulses with 50 ps edges, and both benches run under signoff as command benches on the netlists that it extracts.
+
+Lock
+~~~~
+
+``benches/transfer.py`` first locks two replica lines as the dual DLL would. It runs the secant search of ``benches/replica.sp`` on a copy of that deck in which each line carries the fine stage's own load (``lilmatch.transfer_decks.lock_deck``):
+
+* each delay cell is the extracted cell with the block's extra wire on its inner nets (0.71 fF on mid, 0.69 and 0.76 fF on the n starving nodes, 0.17 and 0.34 fF on the p ones),
+* each tap carries a tap_buffer and its own tap net's wire in the block less that of a cell's OUT, the next cell's IN and the tap_buffer's input (4.13 to 4.15 fF),
+* each input dummy's output carries 2.07 fF.
+
+``lilmatch.transfer.context_loads`` reads these from the extracted netlists of the same run, counting every capacitor to another net as if it went to ground. The search stops when both lines lie within 0.1 ps of 6.2500 and 6.6406 ns, and rows lock_fast and lock_slow hold the two residuals to 0.5 ps.
+
+The found voltages drive the block through 100 kΩ into 20 pF on each control net, which stand for the charge pump's output resistance and the loop filter until the DLL is drawn. During a conversion the lines' own kickback lifts VCF by a few millivolts, so the block's stages run a little faster than at a stiff source. The project's rows target_block_fast and target_block_slow compare the mean delay of stages 1 to 15 in the block with 390.625 and 415.039 ps. They miss by up to 2.7 ps per stage (ff 1.9 V −40 °C), because grounded capacitance does not reproduce the coupling between switching nets and the kickback is left out of the replicas. The LSB takes the difference of the two lines, so it moves by less.
+
+Method A
+~~~~~~~~
+
+The arbiters' offsets come from the deck of ``benches/arbiter_offset.sp``, changed so that each arbiter's A input is driven by a delay cell on VCS and its B input by one on VCF, at the locked voltages, with the block's 3.66 fF of tap wire added to each 19 fF pin load (``lilmatch.transfer_decks.offset_deck``). B's test pulses start later by the slow stage's extra delay from the lock, so that the bisection brackets the offset even when the lock has left the lines far apart, as under the lock_one_step fault. Without mismatch the 16 arbiters are one extracted cell on one load, so the two arbiters that start from Q = 0 and the two that start from Q = 1 give every arbiter's offset.
+
+The block then runs once with START and STOP together, every latch preset to Q = 0, and a 10 ps maximum time step. Each tap's 50% rising crossing is read, counted from the pins. Code edge k is
+
+    e_k = (t_slow,k − t_START) − (t_fast,k − t_STOP) + (offset from Q = 0 + offset from Q = 1) / 2,
+
+and ``lilmatch.edge_model.transfer`` gives the LSB as (e_15 − e_0) / 15, the DNL of the 15 inner codes and the INL with its end points joined. The bench writes the edges of both states and their mean to ``edges_a.txt`` in its run folder.
+
+The table comes from ``signoff sim signoff/vdl_fine.toml transfer`` on the working tree of this bench (cells of bd1f6f5), at the five corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - VCF, VCS (V)
+     - Residuals (ps)
+     - LSB (ps)
+     - DNL (LSB)
+     - INL (LSB)
+     - Offsets from Q = 0, Q = 1 (ps)
+     - Offset (LSB)
+     - Block stages (ps)
+   * - tt
+     - 0.9957, 0.9769
+     - 0.038, −0.002
+     - 23.68
+     - 0.155
+     - 0 to 0.306
+     - −0.32, 5.04
+     - 0.100
+     - +0.18, −0.55
+   * - ss 1.7 V −40 °C
+     - 1.1181, 1.0727
+     - 0.007, 0.038
+     - 23.97
+     - 0.100
+     - 0 to 0.174
+     - −0.24, 7.74
+     - 0.156
+     - +0.99, +0.55
+   * - ss 1.7 V 85 °C
+     - 1.1270, 1.0755
+     - −0.006, 0.007
+     - 24.02
+     - 0.102
+     - 0 to 0.243
+     - −0.93, 6.83
+     - 0.123
+     - +1.54, +1.14
+   * - ff 1.9 V −40 °C
+     - 0.9487, 0.9379
+     - −0.036, −0.028
+     - 23.52
+     - 0.179
+     - 0 to 0.332
+     - −0.55, 3.14
+     - 0.055
+     - −1.84, −2.73
+   * - ff 1.9 V 85 °C
+     - 1.0089, 0.9925
+     - −0.110, −0.070
+     - 23.38
+     - 0.232
+     - 0 to 0.421
+     - −1.25, 2.49
+     - 0.027
+     - +0.01, −1.03
+   * - Limit
+     -
+     - ±0.5
+     - 20.74 to 28.06
+     - 0.55
+     - −1.5 to +1
+     -
+     - ±0.2
+     - ±0.5 (project)
+
+Every inner edge lies above the line through the end points, so the smallest INL is the end points' 0. Code 6, the width that stage 6 adds, is the widest code at four corners, 0.10 to 0.23 LSB, as the earlier probes in the Floorplan section found. At ss 1.7 V 85 °C code 1 is widest (0.102 LSB), with codes 6 and 7 at 0.077 and 0.078 LSB.
+
+Method B
+~~~~~~~~
+
+``benches/edges.py`` repeats method A at its corner, then converts on the block at six leads in 2 ps steps about method A's edges 0, 7 and 15 (1, 3 and 5 ps on either side). Edges 0 and 15 start from Q = 0 and edge 7 from Q = 1, set by presetting the latch, so both states are swept. Q[k] is read 4 ns after the later of the two tap crossings, once the pulses' falling edges have passed the taps and the latch holds its decision, and a level between 20% and 80% of VDD fails the run. At ss 1.7 V −40 °C one lead of the edge 0 sweep lay so near the arbiter's balance that Q stood at 1.10 V 2.5 ns after the taps, and it reached the rail 3.8 ns after them. The swept edge lies midway between the last lead that read 0 and the first that read 1. A sweep that holds no single turn prints 1000 ps, which fails the row. Row edge_agreement holds the largest difference from method A's edges (mean of both states) to 3 ps at tt, and the project's row target_edge_agreement_corners does the same at ss 1.7 V −40 °C and ff 1.9 V 85 °C.
+
+The same bench prints the width of code 0 and the carry edge in method B's own LSB, (e_15 − e_0) / 15 of the swept edges. It also runs the block at ΔT = 16 LSB, where every arbiter turns from Q = 0 to Q = 1, and kick_ps is the largest change of a slow stage's delay against the run with START and STOP together, where none turns.
+
+The table comes from the edges bench in the CI run of commit ff038bd on eight cores. Every swept edge lies on the 2 ps grid, so a difference reads 0 or 2 ps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Edge 0, A / B (ps)
+     - Edge 7, A / B (ps)
+     - Edge 15, A / B (ps)
+     - Largest difference (ps)
+     - Code 0 width (LSB)
+     - Carry edge (LSB)
+     - Kick (ps)
+     - In-situ offsets at edges 0, 7, 15 (ps)
+   * - tt
+     - 29.76 / 29.76
+     - 202.78 / 202.78
+     - 385.02 / 383.02
+     - 2
+     - 1.263
+     - 16.263
+     - 0.03
+     - 1.98, 1.68, 1.24
+   * - ss 1.7 V −40 °C
+     - 28.69 / 28.69
+     - 200.69 / 200.69
+     - 388.30 / 386.30
+     - 2
+     - 1.203
+     - 16.203
+     - 0.03
+     - 3.58, 3.17, 2.39
+   * - ff 1.9 V 85 °C
+     - 26.83 / 28.83
+     - 200.31 / 200.31
+     - 377.49 / 375.49
+     - 2
+     - 1.248
+     - 16.248
+     - 0.03
+     - 1.65, −0.33, −0.30
+   * - Limit
+     -
+     -
+     -
+     - 3
+     - 0.5 to 1.5
+     - 15.5 to 16.5
+     - 0.5
+     -
+
+The kick reads 0.03 ps at every corner, which is three steps of the crossing times as ngspice prints them (six digits, 10 fs at 7 ns), so it is an upper bound. The carry edge lies 0.2 to 0.26 LSB past 16 LSB, because code 0 is wider than one LSB by the same amount.
+
+At each turn the bench also prints the lead between the two taps, which is the arbiter's offset in place. It lies between the offsets that the arbiter bench finds from the two states, which are 5.4 ps apart at tt. In the block the state moves the offset by about 1 ps, so the arbiter bench's state offset comes mostly from the presetting pulse 1.3 ns before its test edges.
+
+``make sweep`` runs the whole sweep at tt outside CI: method A, then every lead from 0 to 16 LSB in 2 ps steps with all 16 bits read. It writes ``doc/vdl_fine_transfer.csv`` (code and bits at each lead) and ``doc/vdl_fine_transfer_edges.csv`` (each swept edge against method A's), and ``doc/vdl_fine_transfer.py`` draws the picture below from them.
+
+.. image:: vdl_fine_transfer.png
+   :alt: code against ΔT at tt from the full sweep, with method A's edges and the ideal line
+
+The tables and the picture above come from ``make sweep`` on the working tree of the transfer benches (cells of bd1f6f5, 197 leads from 0 to 392 ps). That run read Q 2.5 ns after the later tap, before the read moved to 4 ns, and no level lay between the rails. Every word was a thermometer code. The 16 swept edges lie within 2.77 ps of method A's (edge 5, the code that stage 6 widens), with a mean difference of −0.24 ps, and the swept LSB is 23.47 ps against method A's 23.68 ps. On four workers beside other runs the sweep took 24 min. The sweep needs matplotlib for the picture (``pip install -e ".[doc]"``), which CI does not install.
+
+Time step and run time
+~~~~~~~~~~~~~~~~~~~~~~
+
+``tests/test_transfer_step.py`` runs the block's transient of method A at tt with maximum steps of 10 and 5 ps. The slow less fast delay to any tap moved by at most 0.02 ps, against the 0.1 ps allowed, while each line's tap 15 moved by about 0.9 ps. Both decks use KLU (``.option klu``), which ran the 9 ns transient of the block in 11 s instead of 42 s with the same crossings to 0.01 ps.
+
+In the CI run of commit ff038bd on eight cores, the transfer bench took 88 to 143 s at a corner (lock 43 to 85 s, offsets 18 to 24 s, block 18 to 26 s), and the edges bench 419 to 495 s, of which the 19 block runs of method B take about 340 s. That run's spec check took 970 s and its faults check 551 s, against 642 s for the whole sign-off of the fine stage before these benches. There the lock_one_step fault was not caught: at four corners the slow replica's residual (535 to 2256 ps) left the arbiter search and the block without a curve, and the bench stopped without figures. Since commit b7e5169 a replica that ends more than 16 ps from its target leaves the block unmeasured, and the bench prints the lock's figures beside a failing 1000 for every figure of the block, so lock_slow fails at every corner (``signoff sim`` of the transfer bench with the patch applied: residuals of −535 to 2256 ps).
+
+Faults of the transfer curve
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Patch
+     - Caught by
+   * - slow9_nfet_wide
+     - doubles the width of every nfet of the slow line's stage 9, in the schematic and the layout alike, so that LVS matches
+     - row dnl
+   * - lock_one_step
+     - stops the slow replica's lock search after its first step
+     - row lock_slow
+
+In the CI run of commit ff038bd, slow9_nfet_wide raised the DNL to 1.15 to 1.92 LSB over the five corners. In a plain ngspice run of the faulty block at tt (VCF 0.995 V, VCS 0.977 V), the doubled stage 9 ran 29 ps faster, and its doubled follower gates slowed stage 8 by 38 ps, so code 8 widens and code 9 narrows.
 
