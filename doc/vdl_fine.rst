@@ -13,7 +13,7 @@ Floorplan
 
 Each line is one row cell built by ``delay_row(18, head=2, bias=True)``, 20 delay cells at one pitch (13.695 µm) and one orientation. From the left, a row holds an end dummy, the input dummy, stages 0 to 15, the output dummy and a second end dummy. Each end dummy has its input tied to VSS. The end dummy on the left and the input dummy take the fast line's control, VCF and VPF, on a second pair of control lines (VCH and VPH), so that START and STOP are delayed alike (design review R4). The other cells take the line's own control. The slow row is placed mirrored about the x axis and the fast row as drawn, so both rows have their VDD rail towards the arbiters and their VSS rail and control bus towards the ring.
 
-The head of each row holds a line_decap and a line_bias, 1.3 µm apart so that their n-wells keep the kit's spacing. The line_decap is a pair of MOS capacitors, an nfet of 4 × 5.85 × 4 µm on VC and a pfet of 4 × 6.5 × 4 µm on VP, about 0.8 and 0.9 pF. The p starving gates on a line's VP, 18 cells on VPS and 22 on VPF, already hold 700 to 850 µm² of gate, about 6 to 7 pF, so the line_decap adds local charge beside the bias branch rather than most of the capacitance. In a probe with 2.5 ns pulses (plain ngspice on the schematic of commit 29a615a at its own replica lock, 0.8927 and 0.8829 V), the slow-minus-fast delay of stage 6 came out about 4 ps larger than its neighbours', as both falling edges entered the input dummies, and six times this line_decap moved that step by only 0.5 ps. The step is left to the transfer bench and is listed with the dnl row.
+The head of each row holds a line_decap and a line_bias, 1.3 µm apart so that their n-wells keep the kit's spacing. The line_decap is a pair of MOS capacitors, an nfet of 4 × 5.85 × 4 µm on VC and a pfet of 4 × 6.5 × 4 µm on VP, about 0.8 and 0.9 pF. The p starving gates on a line's VP, 18 cells on VPS and 22 on VPF, already hold 700 to 850 µm² of gate, about 6 to 7 pF, so the line_decap adds local charge beside the bias branch rather than most of the capacitance. In a probe with 2.5 ns pulses (plain ngspice on the schematic of commit 29a615a at its own replica lock, 0.8927 and 0.8829 V), the slow-minus-fast delay of stage 6 came out about 4 ps larger than its neighbours', as both falling edges entered the input dummies, and six times this line_decap moved that step by only 0.5 ps. On the extracted block the transfer bench finds code 6, the width that stage 6 adds, to be the widest code at four of the five corners, at 0.10 to 0.23 LSB (Transfer curve section).
 
 The control bus runs on met3 over each row's n side, with a VSS line on each side of every control line: VSS, VC, VSS, VP, VSS over the whole row and on over the head, and VCH, VSS, VPH, VSS over the end dummy and the input dummy. Left of the head cells, five met4 risers (VSS, VCF, VSS, VPF, VSS) run from the fast row's bus to the slow row's bus. VCF lands on the fast row's VC and VCH and on the slow row's VCH, and VPF on the matching VP lines. The risers land on every VSS line they cross.
 
@@ -265,6 +265,8 @@ The table comes from ``signoff sim signoff/vdl_fine.toml transfer`` on the worki
      - ±0.5 (project)
 
 Every inner edge lies above the line through the end points, so the smallest INL is the end points' 0. Code 6, the width that stage 6 adds, is the widest code at four corners, 0.10 to 0.23 LSB, as the earlier probes in the Floorplan section found. At ss 1.7 V 85 °C code 1 is widest (0.102 LSB), with codes 6 and 7 at 0.077 and 0.078 LSB.
+
+The rows over mismatch, inl_yield and arbiter_offset_sigma, need the transfer_mc bench, which is not built yet, so inl_yield stands in ``signoff/pending``.
 
 Method B
 ~~~~~~~~
