@@ -15,30 +15,32 @@ class Sizes:
     p_unit: tuple = (2.0, 2.0)
     core_units: int = 2            # p units in each core branch
     ref_units: int = 2             # p units into the reference resistor
-    tail_units: int = 2            # p units into the tail bias diode
+    tail_units: int = 4            # p units into the tail bias diode
     fast_units: int = 17           # p units into VCF0
     slow_units: int = 16           # p units into VCS0
     gate_cap_units: int = 2        # p units as a capacitor from the core's gate line to VDD
+    load_units: int = 2            # p units in each op-amp load, at the core's current per unit
     # Op-amp: n-type input pair, its tail and the tail's bias diode, units of each
     pair_unit: tuple = (4.0, 1.0)
     pair_units: int = 2
     tail_unit: tuple = (2.0, 2.0)
-    tail_n_units: int = 2
-    # Output diodes that turn the start currents into VCF0 and VCS0
-    diode: tuple = (1.7, 1.8)
+    tail_n_units: int = 4
+    # Output diodes that turn the start currents into VCF0 and VCS0, units of each
+    diode: tuple = (0.85, 1.8)
+    diode_units: int = 2
     # Start-up: an inverter on VREF, with two long p devices, that drives a pull-down on the gate line
     start_p: tuple = (0.42, 4.0)
     start_n: tuple = (0.42, 1.0)
     start_pull: tuple = (0.42, 2.0)
     # Reference decoupling, n units from VREF to VSS
     ref_cap_unit: tuple = (4.0, 4.0)
-    ref_cap_units: int = 2
+    ref_cap_units: int = 16
     # pnp array: one unit and eight units of the 3.4 um emitter
     emitter: str = "W3p40L3p40"
     # Resistors: strips of res_xhigh_po, all of one size, in series
     res_variant: str = "0p69"
     res_length: float = 8.0
-    level_units: int = 4           # level shift in each core branch
+    level_units: int = 2           # level shift in each core branch
     ptat_units: int = 2            # R1, between Y and the eight-unit emitter
     vbe_units: int = 20            # R3, from X and from Y to VSS
     ref_units_r: int = 20          # R4, from VREF to VSS
@@ -72,8 +74,9 @@ def circuit(sizes=None) -> Circuit:
         cell.add(f"MPC{index}", "pfet_01v8", "VDD", "G", "VDD", wp, lp, role="gate_cap")
 
     # Load the op-amp with a p mirror of the same unit, so its output sits at the core's gate voltage
-    cell.add("MPL1", "pfet_01v8", "LD", "LD", "VDD", wp, lp, role="ota_load")
-    cell.add("MPL2", "pfet_01v8", "G", "LD", "VDD", wp, lp, role="ota_load")
+    for index in range(1, sizes.load_units + 1):
+        cell.add(f"MPL1_{index}", "pfet_01v8", "LD", "LD", "VDD", wp, lp, role="ota_load")
+        cell.add(f"MPL2_{index}", "pfet_01v8", "G", "LD", "VDD", wp, lp, role="ota_load")
 
     # Compare the level-shifted core nodes: NB on the load's diode side, NA on the output side
     wn, ln = sizes.pair_unit
@@ -89,8 +92,9 @@ def circuit(sizes=None) -> Circuit:
 
     # Turn the start currents into the lines' initial control voltages
     wd, ld = sizes.diode
-    cell.add("MNF", "nfet_01v8", "VCF0", "VCF0", "VSS", wd, ld, role="start_diode")
-    cell.add("MNS", "nfet_01v8", "VCS0", "VCS0", "VSS", wd, ld, role="start_diode")
+    for index in range(1, sizes.diode_units + 1):
+        cell.add(f"MNF{index}", "nfet_01v8", "VCF0", "VCF0", "VSS", wd, ld, role="start_diode")
+        cell.add(f"MNS{index}", "nfet_01v8", "VCS0", "VCS0", "VSS", wd, ld, role="start_diode")
 
     # Start up: while VREF is low the inverter's output SU pulls the gate line down
     cell.add("MSP1", "pfet_01v8", "SU1", "VREF", "VDD", *sizes.start_p, role="start")

@@ -1,0 +1,96 @@
+Bandgap reference and start ratio of one mismatch sample
+
+* Includes
+* Leave out the models, temperature and cells, which signoff supplies
+
+* Options
+* Raise the iteration limits, because with the default ones one operating point of the
+* temperature sweep at tt and 1.8 V ended unconverged at -6582 V
+.option reltol=1e-4 itl1=500 itl2=500
+
+* Parameters
+* hold 0 ramps the supply from 0 V over the ramp time, hold 1 holds it at vdd
+.param vdd=1.8
+.param hold=0 ramp=10u tedge=1
+
+* Sources
+vsupply vdd 0 dc {vdd} pwl(0 {vdd*hold} {ramp} {vdd})
+vground vss 0 0
+vedge edge 0 pulse(0 {vdd} {tedge} 50p 50p 20n 1)
+
+* Guide the operating point to the running state, which the start bench reaches from 0 V
+.nodeset v(xdut.G)={vdd-1.2} v(xdut.NA)=0.9 v(xdut.NB)=0.9 v(vref)=1.25
+
+* Device under test
+xdut vref vcf0 vcs0 vdd vss bandgap
+
+* Fast line on VCF0, as the fast DLL's replica: bias branch, input dummy, 16 stages, output dummy and tap buffers
+xfbias vcf0 vpf vdd vss line_bias
+xfin edge f_in vcf0 vpf vdd vss delay_cell
+xf0 f_in tf0 vcf0 vpf vdd vss delay_cell
+xf1 tf0 tf1 vcf0 vpf vdd vss delay_cell
+xf2 tf1 tf2 vcf0 vpf vdd vss delay_cell
+xf3 tf2 tf3 vcf0 vpf vdd vss delay_cell
+xf4 tf3 tf4 vcf0 vpf vdd vss delay_cell
+xf5 tf4 tf5 vcf0 vpf vdd vss delay_cell
+xf6 tf5 tf6 vcf0 vpf vdd vss delay_cell
+xf7 tf6 tf7 vcf0 vpf vdd vss delay_cell
+xf8 tf7 tf8 vcf0 vpf vdd vss delay_cell
+xf9 tf8 tf9 vcf0 vpf vdd vss delay_cell
+xf10 tf9 tf10 vcf0 vpf vdd vss delay_cell
+xf11 tf10 tf11 vcf0 vpf vdd vss delay_cell
+xf12 tf11 tf12 vcf0 vpf vdd vss delay_cell
+xf13 tf12 tf13 vcf0 vpf vdd vss delay_cell
+xf14 tf13 tf14 vcf0 vpf vdd vss delay_cell
+xf15 tf14 tf15 vcf0 vpf vdd vss delay_cell
+xfout tf15 f_out vcf0 vpf vdd vss delay_cell
+xbf0 tf0 bf0 vdd vss tap_buffer
+xbf1 tf1 bf1 vdd vss tap_buffer
+xbf2 tf2 bf2 vdd vss tap_buffer
+xbf3 tf3 bf3 vdd vss tap_buffer
+xbf4 tf4 bf4 vdd vss tap_buffer
+xbf5 tf5 bf5 vdd vss tap_buffer
+xbf6 tf6 bf6 vdd vss tap_buffer
+xbf7 tf7 bf7 vdd vss tap_buffer
+xbf8 tf8 bf8 vdd vss tap_buffer
+xbf9 tf9 bf9 vdd vss tap_buffer
+xbf10 tf10 bf10 vdd vss tap_buffer
+xbf11 tf11 bf11 vdd vss tap_buffer
+xbf12 tf12 bf12 vdd vss tap_buffer
+xbf13 tf13 bf13 vdd vss tap_buffer
+xbf14 tf14 bf14 vdd vss tap_buffer
+xbf15 tf15 bf15 vdd vss tap_buffer
+
+* Control
+.control
+set num_threads=1
+
+* Take the running state of this mismatch sample
+op
+set run = $curplot
+setplot const
+let vref_v = {$run}.vref
+let supply = {$run}.vdd
+let vcf0_v = {$run}.vcf0
+let vcs0_v = {$run}.vcs0
+destroy $run
+echo "vref_v = $&vref_v"
+echo "vcf0_v = $&vcf0_v"
+echo "vcs0_v = $&vcs0_v"
+
+* Send one edge down the line at VCF0 with the supply held
+alterparam hold = 1
+alterparam tedge = 2n
+reset
+save f_in tf15 vcf0
+let vhalf = supply / 2
+tran 10p 14n 0 4p
+meas tran t16 trig v(f_in) val=$&vhalf rise=1 targ v(tf15) val=$&vhalf rise=1
+set run = $curplot
+setplot const
+let t16 = {$run}.t16
+let start_ratio = t16 / 6.25e-9
+echo "start_ratio = $&start_ratio"
+.endc
+
+.end
