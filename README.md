@@ -53,6 +53,7 @@ The matched primitives are built beside the cells, two sizes of each, and signed
 | ratioed mirror | `lilmatch.primitives.mirror.mirror` | unit ratio, centroid, one orientation, dummies |
 | two-device MOS array | `lilmatch.primitives.mos_array.mos_array` | as the pair, in two rows |
 | 1:8 pnp array and interleaved resistor pair | `lilmatch.primitives.centroid.pnp_array`, `res_pair` | unit ratio, centroid, one orientation, dummies for the resistors |
+| multi-device resistor array | `lilmatch.primitives.centroid.res_array` | strips per device, every device's centroid on the array centre, one orientation, dummies at both ends of every row, closed p-tap ring |
 | delay-cell row | `lilmatch.primitives.delay_row.delay_row` | end dummies at both ends, one orientation, equal pitch, VSS shields on both sides of VC and VP along the whole row |
 | p-tap, n-well and deep-n-well guard rings | `lilmatch.primitives.rings.draw_ring` | closed ring, contacts at the kit's pitch, metal all round, the n-well and deep-n-well edges |
 | p-tap and n-tap strips under a cell's rails | `lilmatch.primitives.rings.draw_strip` | checked in the cells' DRC |
@@ -78,7 +79,7 @@ A cell may ask for its right half to be drawn as the mirror image of its left ha
 
 ## Sign-off
 
-`signoff run signoff/vdl_fine.toml` judges DRC, LVS and PEX of the five cells and of the laid-out fine stage, the area rows, the four layout faults and the two transfer faults of the fine stage, and every row of the specification. `signoff run signoff/primitives.toml` judges DRC, LVS and PEX of the 23 primitive cells and their project rows (pair offset, mirror ratio, ΔV_BE, resistor ratio, row spread and ring areas) at tt, ss 1.7 V −40 °C and ff 1.9 V 85 °C, and it ends in SIGNOFF PASS. `make check` runs both and prints the time of each. After the fine stage's run it judges the edge model's INL and DNL yields at the stage and arbiter spreads that the run measured (`python3 -m lilmatch.model_yield build/signoff/vdl_fine/report.json signoff/pending`, rows target_model_inl_yield and target_model_dnl_yield), and it fails when a missed row is not listed in `signoff/pending` as a `lilmatch:miss:` row or a met row still is. The locked specification lives in `signoff/*.limits.toml` and is copied from the shared lock with `rsync -rl --exclude pending ../shared/lock/ .` whenever it changes. The project's own rows are named `target_*`. Everything not met or not built yet is listed in `signoff/pending`, which CI prints. A row under which nothing fails is removed from that list. The planted faults that are not built yet stay open as the project's `lilmatch:fault:*` rows.
+`signoff run signoff/vdl_fine.toml` judges DRC, LVS and PEX of the five cells and of the laid-out fine stage, the area rows, the four layout faults and the two transfer faults of the fine stage, and every row of the specification. `signoff run signoff/primitives.toml` judges DRC, LVS and PEX of the 25 primitive cells and their project rows (pair offset, mirror ratio, ΔV_BE, resistor ratio, row spread and ring areas) at tt, ss 1.7 V −40 °C and ff 1.9 V 85 °C, and it ends in SIGNOFF PASS. `make check` runs both and prints the time of each. After the fine stage's run it judges the edge model's INL and DNL yields at the stage and arbiter spreads that the run measured (`python3 -m lilmatch.model_yield build/signoff/vdl_fine/report.json signoff/pending`, rows target_model_inl_yield and target_model_dnl_yield), and it fails when a missed row is not listed in `signoff/pending` as a `lilmatch:miss:` row or a met row still is. The locked specification lives in `signoff/*.limits.toml` and is copied from the shared lock with `rsync -rl --exclude pending ../shared/lock/ .` whenever it changes. The project's own rows are named `target_*`. Everything not met or not built yet is listed in `signoff/pending`, which CI prints. A row under which nothing fails is removed from that list. The planted faults that are not built yet stay open as the project's `lilmatch:fault:*` rows.
 
 The replica bench (`benches/replica.sp`) builds a 16-stage line of extracted delay cells with a tap_buffer on every tap and a line_bias at its head, for both lines in one transient, and locks them by a secant search on VCF and VCS to 6.2500 ns and 6.6406 ns inside 0.3 V to VDD − 0.3 V. The delay-cell document gives the lock at every corner and the run that made it.
 
