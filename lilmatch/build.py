@@ -6,7 +6,7 @@ import sys
 from pathlib import Path
 
 from lilmatch import netlist, primitives
-from lilmatch.blocks import vdl_fine
+from lilmatch.blocks import bandgap, vdl_fine
 from lilmatch.cells import arbiter, delay_cell, line_bias, line_decap, tap_buffer
 from lilmatch.layout import build_module
 
@@ -17,7 +17,7 @@ LAID_OUT = {
     "tap_buffer": tap_buffer,
     "arbiter": arbiter,
 }
-BLOCKS = dict(vdl_fine.CELLS)
+BLOCKS = {**vdl_fine.CELLS, **bandgap.CELLS}
 
 
 def build_cell(name, module, out):
