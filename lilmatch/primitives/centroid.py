@@ -378,7 +378,7 @@ def _reachable(start, edges):
     return seen
 
 
-def _chain(cells, xs):
+def _walk(cells, xs):
     """Chain a device's strips (row, column) as a walk over the channels; return [(slot, entry side)].
 
     A strip in row r joins channels r and r + 1, so the chain is an Euler walk over the channels, and a
@@ -491,8 +491,8 @@ def res_array(variant="0p69", length=8.0, devices=None, rows=2, tied=(), cache_d
     # Chain each device through its strips, and note the links and the two free ends
     chains, links, legs = {}, [], []
     for device in devices:
-        chains[device] = _chain([(row, column) for row, line in enumerate(slots) for column, item in enumerate(line)
-                                 if item == device], xs)
+        chains[device] = _walk([(row, column) for row, line in enumerate(slots) for column, item in enumerate(line)
+                                if item == device], xs)
         order, sides = [slot for slot, _ in chains[device]], [side for _, side in chains[device]]
         for (slot, side), (after, entry) in zip(chains[device], chains[device][1:]):
             links.append(((slot, flip[side]), (after, entry)))
