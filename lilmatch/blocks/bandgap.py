@@ -22,8 +22,8 @@ RES_ROWS = 2              # rows of the resistor array
 TIED = ("R3A2", "R3B2", "R4_2")
 
 # Floorplan (um)
-GAP = 2.0                 # between parts of one tier
-TIER_GAP = 2.5            # between a tier and the channel, or between tiers
+GAP = 1.5                 # between parts, over the kit's n-well spacing
+TIER_GAP = 1.0            # between a tier and the channel
 RING_MARGIN = 1.0         # parts to the outer ring's inner box
 
 # Wiring: met3 tracks in one channel, met4 drops from each pin to its net's track
@@ -223,15 +223,24 @@ def _read(canvas, part, work):
     part.cell = cell
 
 
-def _place(parts, order, y_edge, above, left=0.0):
-    """Place PARTS in ORDER from LEFT, their near edges on Y_EDGE, above or below it."""
-    x = left
-    for name in order:
-        part = parts[name]
-        box = part.box
-        part.x = kitfacts.snap(x - box[0])
-        part.y = kitfacts.snap(y_edge - box[1] if above else y_edge - box[3])
-        x = part.x + box[2] + GAP
+def _place(parts, columns, y_edge, above):
+    """Place a tier on Y_EDGE, above or below it: COLUMNS from left to right, each a list of rows
+    stacked away from the edge, each row a list of part names side by side."""
+    x = 0.0
+    for column in columns:
+        y, right = y_edge, x
+        for row in column:
+            x_row, far = x, y
+            for name in row:
+                part = parts[name]
+                box = part.box
+                part.x = kitfacts.snap(x_row - box[0])
+                part.y = kitfacts.snap(y - box[1] if above else y - box[3])
+                x_row = part.x + box[2] + GAP
+                far = max(far, part.y + box[3]) if above else min(far, part.y + box[1])
+            right = max(right, x_row)
+            y = far + GAP if above else far - GAP
+        x = right
 
 
 def _moved(part, box):
@@ -301,12 +310,16 @@ def build(cache_dir=None, sizes=None) -> Built:
         for part in parts.values():
             _read(canvas, part, work)
 
-    # Tiers: the p parts above the channel, the n parts below it, the resistors and pnp at the bottom
-    top, middle, bottom = ["pbank", "startp"], ["diodes", "pair", "tail", "refcap", "startn", "pull"], ["res", "pnp"]
+    # Tiers: the p parts above the channel, the op-amp's n parts and the start-up below it, the
+    # resistors, the pnp array and the decoupling at the bottom
+    top = [[["pbank"]], [["startp"]]]
+    middle = [[["diodes"]], [["pair"]], [["tail"]], [["startn"]], [["pull"]]]
+    bottom = [[["res"]], [["pnp"], ["refcap"]]]
     _place(parts, top, TIER_GAP, above=True)
     _place(parts, middle, -TIER_GAP, above=False)
-    middle_low = min(parts[name].y + parts[name].box[1] for name in middle)
-    _place(parts, bottom, middle_low - TIER_GAP, above=False)
+    middle_names = [name for column in middle for row in column for name in row]
+    middle_low = min(parts[name].y + parts[name].box[1] for name in middle_names)
+    _place(parts, bottom, middle_low - GAP, above=False)
 
     # Pins in top-cell coordinates with the channel at y = 0, then drops and tracks
     pins = []
@@ -325,14 +338,14 @@ def build(cache_dir=None, sizes=None) -> Built:
         spans[pin.net] = (min(low, pin.x - DROP / 2), max(high, pin.x + DROP / 2))
     for net, (low, high) in spans.items():
         if high - low < TRACK_LEAST:
-            middle = (low + high) / 2
-            spans[net] = (kitfacts.snap(middle - TRACK_LEAST / 2), kitfacts.snap(middle + TRACK_LEAST / 2))
+            centre = (low + high) / 2
+            spans[net] = (kitfacts.snap(centre - TRACK_LEAST / 2), kitfacts.snap(centre + TRACK_LEAST / 2))
     tracks, count = _pack(spans)
     height = kitfacts.snap(2 * TRACK_MARGIN + max(count - 1, 0) * TRACK_PITCH)
 
     # Open the channel: move the top tier and its pins up by its height
     lift = {id(pin) for pin in pins if pin.y > 0}
-    for name in top:
+    for name in (name for column in top for row in column for name in row):
         parts[name].y = kitfacts.snap(parts[name].y + height)
     for pin in pins:
         if id(pin) in lift:
@@ -359,7 +372,7 @@ def build(cache_dir=None, sizes=None) -> Built:
     inner = tuple(kitfacts.snap(value) for value in (extent[0] - RING_MARGIN, extent[1] - RING_MARGIN,
                                                      extent[2] + RING_MARGIN, extent[3] + RING_MARGIN))
     ring = draw_ring(canvas, "ptap", inner, label=False)
-    _straps(canvas, parts, ring, middle)
+    _straps(canvas, parts, ring, middle_names)
 
     # Ports: VREF, VCF0 and VCS0 on their tracks, VDD on the p bank's ring, VSS on the outer ring
     ports = {}
@@ -413,14 +426,20 @@ def _straps(canvas, parts, ring, middle):
     for x1, x2 in zip(edges[0::2], edges[1::2]):
         canvas.rect("met1", x1, y - half, x2, y + half)
 
-    # Resistor ring to the outer ring's left side, the pnp's collector pad down to the bottom side
+    # Resistor ring to the outer ring's left side
     res = parts["res"]
     box = centre(res)
     y = _clear((box[1] + box[3]) / 2, box[3] - STRAP, [y + res.y for _, y in res.ties])
     canvas.rect("met1", ring.centre[0], y - half, box[0], y + half)
-    pnp = parts["pnp"]
+
+    # The pnp's collector pad down to the decoupling's ring, and that ring down to the outer ring
+    pnp, refcap = parts["pnp"], parts["refcap"]
+    box = centre(refcap)
     x, y = pnp.tie[0] + pnp.x, pnp.tie[1] + pnp.y
-    canvas.rect("met1", x - half, ring.centre[1], x + half, y + half)
+    if not box[0] < x < box[2]:
+        raise PrimitiveError("bandgap: the decoupling part no longer lies under the pnp array's collector pad")
+    canvas.rect("met1", x - half, box[3], x + half, y + half)
+    canvas.rect("met1", x - half, ring.centre[1], x + half, box[1])
 
     # The start-up p ring to the p bank's ring
     bank, startp = centre(parts["pbank"]), centre(parts["startp"])
