@@ -70,6 +70,19 @@ def test_order_refuses(devices, rows, rule):
     assert str(caught.value).startswith(rule + ":")
 
 
+def test_middle_devices_sit_next_to_the_centre():
+    grid = centroid.array_order({"F": 17, "S": 16, "A": 2, "B": 2, "L": 1, "O": 1}, 3, partners={"L": "O"},
+                                middle=("L", "A", "B"))
+    log(f"middle row: {grid[1]}")
+    centre = len(grid[1]) // 2
+    assert grid[1][centre - 3:centre + 4] == ["B", "A", "L", "F", "O", "A", "B"]
+
+
+def test_middle_must_name_devices():
+    with pytest.raises(PrimitiveError, match="array.middle"):
+        centroid.array_order({"A": 2, "B": 2}, 1, middle=("C",))
+
+
 def test_partners_need_equal_counts():
     with pytest.raises(PrimitiveError, match="array.partners"):
         centroid.array_order({"A": 1, "B": 2, "C": 1}, 1, partners={"A": "B"})

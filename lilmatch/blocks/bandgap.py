@@ -1,7 +1,7 @@
 """Bandgap cell layout."""
 
 import tempfile
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 import klayout.db as db
@@ -73,13 +73,15 @@ class Part:
     tie: tuple = None         # a VSS pad to strap to the outer ring
     pads: tuple = ()          # y of the rail's via pads on the ring's sides
     ties: tuple = ()          # (x, y) of tied resistor ends' via pads on the ring
+    flip: bool = False        # placed mirrored about the x axis; every other field is given mirrored
     x: float = 0.0
     y: float = 0.0
     cell: object = None
 
     @property
     def box(self):
-        return self.canvas.extent()
+        box = self.canvas.extent()
+        return _flipped(box) if self.flip else box
 
 
 def _unit_array(name, kind, size, rows, roles, lower, upper, rail, cache_dir, strapped=(), widths=None):
@@ -127,11 +129,13 @@ def _parts(sizes, cache_dir):
     parts = {}
     p_unit = sizes.p_unit
 
-    # p bank: every copy of the core current, the gate capacitor and the op-amp loads
+    # p bank: every copy of the core current, the gate capacitor and the op-amp loads, with the loads
+    # and the core pair next to the centre
     counts = {"MPA": sizes.core_units, "MPB": sizes.core_units, "MPR": sizes.ref_units,
               "MPT": sizes.tail_units, "MPF": sizes.fast_units, "MPS": sizes.slow_units,
               "MPC": sizes.gate_cap_units, "MPL1": 1, "MPL2": 1}
-    grid = [["dummy"] + row + ["dummy"] for row in array_order(counts, P_ROWS, partners={"MPL1": "MPL2"})]
+    order = array_order(counts, P_ROWS, partners={"MPL1": "MPL2"}, middle=("MPL1", "MPA", "MPB"))
+    grid = [["dummy"] + row + ["dummy"] for row in order]
     drains = {"MPA": "NA", "MPB": "NB", "MPR": "VREF", "MPT": "VN", "MPF": "VCF0", "MPS": "VCS0", "MPC": "VDD"}
     roles = {role: Terminals(net, "G", "VDD") for role, net in drains.items()}
     roles["MPL1"] = Terminals("LD", "LD", "VDD", diode=True)
@@ -201,11 +205,20 @@ def _parts(sizes, cache_dir):
         if port in nets:
             outward = 1 if x > ring.centre[2] else -1
             span = sorted((x + outward * DROP, x + outward * LEG_REACH))
-            pins.append(Pin(nets[port], "met2", y, *span, origin=x))
-    parts["res"] = Part("bandgap_res", resistors.canvas, {"arrays": resistors.expect["arrays"],
-                                                          "rings": resistors.expect["rings"]}, ring, pins, [],
-                        ties=tuple(resistors.facts["ties"]))
+            pins.append(Pin(nets[port], "met2", -y, *span, origin=x))
+
+    # Mirror the array so that the channel that holds its free ends faces the op-amp
+    arrays = [dict(array, units={role: [_flipped(box) for box in boxes] for role, boxes in array["units"].items()})
+              for array in resistors.expect["arrays"]]
+    ring = replace(ring, inner=_flipped(ring.inner), centre=_flipped(ring.centre), outer=_flipped(ring.outer),
+                   port=(ring.port[0], -ring.port[1]))
+    parts["res"] = Part("bandgap_res", resistors.canvas, {"arrays": arrays}, ring, pins, [],
+                        ties=tuple((x, -y) for x, y in resistors.facts["ties"]), flip=True)
     return parts
+
+
+def _flipped(box):
+    return tuple(round(value, 4) for value in (box[0], -box[3], box[2], -box[1]))
 
 
 def _read(canvas, part, work):
@@ -355,8 +368,9 @@ def build(cache_dir=None, sizes=None) -> Built:
     # Place the parts' cells
     dbu = canvas.layout.dbu
     for part in parts.values():
+        turn = db.Trans.M0 if part.flip else db.Trans.R0
         canvas.top.insert(db.CellInstArray(part.cell.cell_index(),
-                                           db.Trans(round(part.x / dbu), round(part.y / dbu))))
+                                           db.Trans(turn, round(part.x / dbu), round(part.y / dbu))))
 
     # Draw the tracks, the stacks and the drops, and carry resistor legs out to their stacks
     for net, (x1, x2) in spans.items():

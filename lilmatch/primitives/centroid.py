@@ -305,13 +305,14 @@ def _whole(value, least):
     return isinstance(value, int) and not isinstance(value, bool) and value >= least
 
 
-def array_order(devices, rows, partners=None):
+def array_order(devices, rows, partners=None, middle=()):
     """Rows of device names, end dummies excluded, every device point-symmetric about the array centre.
 
     DEVICES maps names to unit counts. A device with an odd count takes the centre slot, so at most one
     count may be odd, and the rows must then be odd too. PARTNERS maps single devices to a partner of
     equal count that takes the mirror image of each of its slots; such a pair is symmetric as a whole.
-    Slots left over are dummies at the row ends.
+    Devices named in MIDDLE take the slots next to the centre, in that order, and the others are spread
+    evenly over the rest. Slots left over are dummies at the row ends.
     """
     if not isinstance(devices, dict) or len(devices) < 2:
         raise PrimitiveError(f"array.devices: devices must map two or more names to unit counts, got {devices!r}")
@@ -332,6 +333,10 @@ def array_order(devices, rows, partners=None):
         if devices[first] != devices[second]:
             raise PrimitiveError(f"array.partners: {first} ({devices[first]}) and {second} "
                                  f"({devices[second]}) need equal counts to take each other's mirror slots")
+    strangers = [device for device in middle if device not in devices or device in partners.values()]
+    if strangers or len(set(middle)) != len(middle):
+        raise PrimitiveError(f"array.middle: {list(middle)} must name devices of the array once each, "
+                             "and of a partner pair only the first")
     paired = set(partners) | set(partners.values())
     odd = [device for device, units in devices.items() if units % 2 and device not in paired]
     if len(odd) > 1:
@@ -351,16 +356,19 @@ def array_order(devices, rows, partners=None):
     half = slots // 2
     mirror = {**partners, **{second: first for first, second in partners.items()}}
 
-    # Fill the first half, dummies first at the ends, then spread each device evenly
+    # Fill the first half: dummies at the ends, the middle devices next to the centre, then the rest
+    # spread evenly between them
     quota = {device: units // 2 for device, units in devices.items() if device not in mirror}
     quota.update({first: devices[first] for first in partners})
+    inner = [device for device in reversed(middle) for _ in range(quota.pop(device))]
     flat = [FILLER] * ((slots - total) // 2)
-    spread = half - len(flat)
+    spread = half - len(flat) - len(inner)
     placed = dict.fromkeys(quota, 0)
     for step in range(spread):
         device = max(quota, key=lambda name: quota[name] * (step + 1) / spread - placed[name])
         placed[device] += 1
         flat.append(device)
+    flat += inner
     grid = flat + (odd if slots % 2 else []) + [mirror.get(device, device) for device in reversed(flat)]
     return [grid[row * columns:(row + 1) * columns] for row in range(rows)]
 
