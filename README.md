@@ -35,6 +35,7 @@ make check    # runs the tests and every signoff run
 | tap_buffer | IN OUT VDD VSS | two inverters, the only load a tap sees |
 | arbiter | A B Q VDD VSS | two tap_buffers, a NAND2 mutex, a metastability filter and a gated SR latch |
 | vdl_fine | START STOP VCS VCF Q[15:0] VDD VSS | the fine stage laid out whole: both lines with their bias heads, the 16 arbiters between them, one deep-n-well ring (`lilmatch.blocks.vdl_fine`) |
+| bandgap | VREF VCF0 VCS0 VDD VSS | the bias cell laid out whole: one p bank of every current copy, the op-amp's n parts, the start-up, the 1:8 pnp array and one resistor array, joined on met3 and met4 inside a p-tap ring (`lilmatch.blocks.bandgap`) |
 
 For each laid-out cell, `build/` holds:
 
@@ -57,6 +58,8 @@ The matched primitives are built beside the cells, two sizes of each, and signed
 | delay-cell row | `lilmatch.primitives.delay_row.delay_row` | end dummies at both ends, one orientation, equal pitch, VSS shields on both sides of VC and VP along the whole row |
 | p-tap, n-well and deep-n-well guard rings | `lilmatch.primitives.rings.draw_ring` | closed ring, contacts at the kit's pitch, metal all round, the n-well and deep-n-well edges |
 | p-tap and n-tap strips under a cell's rails | `lilmatch.primitives.rings.draw_strip` | checked in the cells' DRC |
+
+The bandgap cell is laid out by `python3 -m lilmatch.blocks.bandgap --out build`, and by `make build`, from the sizes in `lilmatch.cells.bandgap.Sizes`, so a changed size or unit count only needs a rebuild. Its p bank holds every p copy of the core current in three point-symmetric rows, with the core pair and the op-amp loads next to the centre unit. The op-amp's n devices, the output diodes and the start-up devices sit in rings of their own below a met3 channel, and the resistor array and the 1:8 pnp array below them. Every net between the parts rises on met4 to its own track in the channel. The op-amp loads and the output diodes are one unit each, so each pair is placed symmetric about its array's centre but cannot share a centroid. A unit count that cannot be centred, such as two odd resistor chains, is refused before anything is drawn.
 
 The fine stage's document (`doc/vdl_fine.rst`) gives its floorplan, ports, area by part, check times, planted faults, the conversion test and the transfer curve by both methods at every corner. `make floorplan` redraws its picture, `doc/vdl_fine_floorplan.png`, from the built GDS. `make sweep` runs the full transfer sweep of the extracted block at tt in 2 ps steps outside CI and redraws `doc/vdl_fine_transfer.png` with its tables.
 
@@ -95,4 +98,4 @@ Two benches judge the dense cells as the fine stage uses them. `benches/arbiter_
 
 ## Tests
 
-`python3 -m pytest -v tests` runs the tests: the Tcl and SPICE writers, device generation at two sizes, illegal sizes and kit names, the router, the layout check against cases just past each limit, every primitive at its two sizes with its netlist and rule report, faults edited into copies of the built primitives (a centroid one grid step past 5 nm, a missing dummy, a ring gap of one contact pitch, a shield one cell short), the second methods of ΔV_BE and of the mirror ratio, the repeat bench outside signoff, the sizing equations against a simulated line of extracted cells and at their settling and matching limits, the lock search's failing outcome, the arbiter's decisions on its schematic and on its extracted netlist at every locked corner, the statistical edge model against its windows and against a hand calculation of its variance, the role finder and share arithmetic of the stage_shares bench, the arbiter_shares bench's roles, groups, search and hand ratio, with its decks run on stand-in cells (`tests/test_arbiter_shares.py`), the model-yield step against reports just past each row (`tests/test_model_yield.py`), the tap-loading sweep on the schematic cells with and without the tap buffers, the net-capacitance reader and pair comparison with a hand sum of one net from the GDS as its second method (`tests/test_netcap.py`), the supply hand figure (`tests/test_supply_hand.py`), the row placer and channel router (`tests/test_layout.py`), the layout check on a block's hierarchy with mirrored rows, rotated devices, several shielded buses and met4 tap wires (`tests/test_rules_block.py`), the conversion of the extracted fine stage at the replicas' lock and at its own lock with the reader of its printed codes (`tests/test_vdl_fine_convert.py`), the transfer analysis and the transfer and edges benches' decks against cases just past each window, swapped lines, a doubled LSB, garbled edge files and a hand-worked edge (`tests/test_transfer.py`), the block's transient at two time steps (`tests/test_transfer_step.py`), the fine stage's area by part against its cells (`tests/test_floorplan.py`), and the figure logic of the delay, stage_mc, tap_kick and arbiter_pulses decks, run on stand-in cells whose delays the test sets (`tests/test_bench_logic.py`). A case that fails and stays in as a listed miss is marked as an expected failure, with its reason, and pytest prints it. Each listed miss also stands in `signoff/pending` as a `lilmatch:miss:` row with its best figure.
+`python3 -m pytest -v tests` runs the tests: the Tcl and SPICE writers, device generation at two sizes, illegal sizes and kit names, the router, the layout check against cases just past each limit, every primitive at its two sizes with its netlist and rule report, faults edited into copies of the built primitives (a centroid one grid step past 5 nm, a missing dummy, a ring gap of one contact pitch, a shield one cell short), the second methods of ΔV_BE and of the mirror ratio, the repeat bench outside signoff, the sizing equations against a simulated line of extracted cells and at their settling and matching limits, the lock search's failing outcome, the arbiter's decisions on its schematic and on its extracted netlist at every locked corner, the statistical edge model against its windows and against a hand calculation of its variance, the role finder and share arithmetic of the stage_shares bench, the arbiter_shares bench's roles, groups, search and hand ratio, with its decks run on stand-in cells (`tests/test_arbiter_shares.py`), the model-yield step against reports just past each row (`tests/test_model_yield.py`), the tap-loading sweep on the schematic cells with and without the tap buffers, the net-capacitance reader and pair comparison with a hand sum of one net from the GDS as its second method (`tests/test_netcap.py`), the supply hand figure (`tests/test_supply_hand.py`), the row placer and channel router (`tests/test_layout.py`), the layout check on a block's hierarchy with mirrored rows, rotated devices, several shielded buses and met4 tap wires (`tests/test_rules_block.py`), the conversion of the extracted fine stage at the replicas' lock and at its own lock with the reader of its printed codes (`tests/test_vdl_fine_convert.py`), the transfer analysis and the transfer and edges benches' decks against cases just past each window, swapped lines, a doubled LSB, garbled edge files and a hand-worked edge (`tests/test_transfer.py`), the block's transient at two time steps (`tests/test_transfer_step.py`), the fine stage's area by part against its cells (`tests/test_floorplan.py`), the resistor array's order, refusals and built cells (`tests/test_res_array.py`), the bandgap layout's rule report, ports and devices against its intent, at its sizes and at changed ones (`tests/test_bandgap_layout.py`), and the figure logic of the delay, stage_mc, tap_kick and arbiter_pulses decks, run on stand-in cells whose delays the test sets (`tests/test_bench_logic.py`). A case that fails and stays in as a listed miss is marked as an expected failure, with its reason, and pytest prints it. Each listed miss also stands in `signoff/pending` as a `lilmatch:miss:` row with its best figure.
