@@ -129,8 +129,8 @@ def _parts(sizes, cache_dir):
     parts = {}
     p_unit = sizes.p_unit
 
-    # p bank: every copy of the core current, the gate capacitor and the op-amp loads, with the loads
-    # and the core pair next to the centre
+    # Gather every p copy of the core current, the gate capacitor and the op-amp loads in one bank, the
+    # loads and the core pair next to its centre
     counts = {"MPA": sizes.core_units, "MPB": sizes.core_units, "MPR": sizes.ref_units,
               "MPT": sizes.tail_units, "MPF": sizes.fast_units, "MPS": sizes.slow_units,
               "MPC": sizes.gate_cap_units, "MPL1": 1, "MPL2": 1}
@@ -147,7 +147,7 @@ def _parts(sizes, cache_dir):
         arrays={"core": ["MPA", "MPB"], "start": ["MPF", "MPS"],
                 "bank": ["MPA", "MPB", "MPR", "MPT", "MPF", "MPS", "MPC"]})
 
-    # Op-amp input pair, ABBA
+    # Interleave the op-amp's input pair, ABBA
     row = ["dummy"] + ["MN1" if unit == "A" else "MN2" for unit in pair_order(sizes.pair_units, "abba")] + ["dummy"]
     roles = {"MN1": Terminals("LD", "NB", "TAIL"), "MN2": Terminals("G", "NA", "TAIL")}
     parts["pair"] = _mos_part("bandgap_pair", "nfet_01v8", sizes.pair_unit, [row], roles, ["LD", "G", "TAIL"],
@@ -155,25 +155,25 @@ def _parts(sizes, cache_dir):
                               names={"MN1": "MN1_{}", "MN2": "MN2_{}"},
                               arrays={"pair": ["MN1", "MN2"]})
 
-    # Tail and its bias diode, as a 1:1 mirror
+    # Draw the tail and its bias diode as a 1:1 mirror
     row = ["dummy"] + ["MND" if unit == "IN" else "MNT" for unit in
                        mirror_order((sizes.tail_n_units, sizes.tail_n_units))] + ["dummy"]
     roles = {"MND": Terminals("VN", "VN", "VSS", diode=True), "MNT": Terminals("TAIL", "VN", "VSS")}
     parts["tail"] = _mos_part("bandgap_tail", "nfet_01v8", sizes.tail_unit, [row], roles, ["TAIL", "VN"], ["VN"],
                               "VSS", cache_dir, pins=["TAIL", "VN"], arrays={"tail": ["MND", "MNT"]})
 
-    # Output diodes side by side
+    # Put the two output diodes side by side
     roles = {"MNF": Terminals("VCF0", "VCF0", "VSS", diode=True), "MNS": Terminals("VCS0", "VCS0", "VSS", diode=True)}
     parts["diodes"] = _mos_part("bandgap_diodes", "nfet_01v8", sizes.diode, [["dummy", "MNF", "MNS", "dummy"]],
                                 roles, ["VCF0", "VCS0"], [], "VSS", cache_dir, pins=["VCF0", "VCS0"])
 
-    # Reference decoupling
+    # Decouple the reference
     row = ["dummy"] + ["MNC"] * sizes.ref_cap_units + ["dummy"]
     parts["refcap"] = _mos_part("bandgap_refcap", "nfet_01v8", sizes.ref_cap_unit, [row],
                                 {"MNC": Terminals("VSS", "VREF", "VSS")}, [], ["VREF"], "VSS", cache_dir,
                                 pins=["VREF"])
 
-    # Start-up: the inverter's two long p devices in series, its n device and the pull-down
+    # Draw the start-up: the inverter's two long p devices in series, its n device and the pull-down
     roles = {"MSP1": Terminals("SU1", "VREF", "VDD"), "MSP2": Terminals("SU", "VREF", "SU1")}
     parts["startp"] = _mos_part("bandgap_startp", "pfet_01v8", sizes.start_p, [["MSP1", "MSP2"]], roles,
                                 ["SU1", "SU"], ["VREF"], "VDD", cache_dir, pins=["SU", "VREF"])
@@ -184,7 +184,7 @@ def _parts(sizes, cache_dir):
                               {"MSS": Terminals("G", "SU", "VSS")}, ["G"], ["SU"], "VSS", cache_dir,
                               pins=["G", "SU"])
 
-    # pnp array: E1 is X, E8 is E8
+    # Take the pnp array with E1 on X
     pnp = pnp_array(sizes.emitter, cache_dir, name="bandgap_pnp")
     cx, exit_y = pnp.facts["e1"]
     left, bottom, right, top = pnp.facts["loop"]
@@ -192,7 +192,7 @@ def _parts(sizes, cache_dir):
     parts["pnp"] = Part("bandgap_pnp", pnp.canvas, {"arrays": pnp.expect["arrays"]}, None, pins, [],
                         tie=pnp.facts["vss"])
 
-    # Resistors: level shifts, R1, the two R3 and R4 in one array
+    # Put the level shifts, R1, both R3 and R4 in one resistor array
     chains = {"RLA": sizes.level_units, "RLB": sizes.level_units, "R1_": sizes.ptat_units, "R3A": sizes.vbe_units,
               "R3B": sizes.vbe_units, "R4_": sizes.ref_units_r}
     resistors = res_array(sizes.res_variant, sizes.res_length, chains, RES_ROWS, tied=TIED, cache_dir=cache_dir,
@@ -323,8 +323,8 @@ def build(cache_dir=None, sizes=None) -> Built:
         for part in parts.values():
             _read(canvas, part, work)
 
-    # Tiers: the p parts above the channel, the op-amp's n parts and the start-up below it, the
-    # resistors, the pnp array and the decoupling at the bottom
+    # Stack the tiers: the p parts above the channel, the op-amp's n parts and the start-up below it,
+    # the resistors, the pnp array and the decoupling at the bottom
     top = [[["pbank"]], [["startp"]]]
     middle = [[["diodes"]], [["pair"]], [["tail"]], [["startn"]], [["pull"]]]
     bottom = [[["res"]], [["pnp"], ["refcap"]]]
@@ -334,7 +334,7 @@ def build(cache_dir=None, sizes=None) -> Built:
     middle_low = min(parts[name].y + parts[name].box[1] for name in middle_names)
     _place(parts, bottom, middle_low - GAP, above=False)
 
-    # Pins in top-cell coordinates with the channel at y = 0, then drops and tracks
+    # Find each pin with the channel at y = 0, then give it a drop and its net a track
     pins = []
     for part in parts.values():
         for pin in part.pins:
@@ -381,14 +381,14 @@ def build(cache_dir=None, sizes=None) -> Built:
         x1, x2 = sorted((pin.origin, pin.x))
         canvas.rect("met2", x1, pin.y - LEG_HALF, x2, pin.y + LEG_HALF)
 
-    # Outer p-tap ring around every part
+    # Close the outer p-tap ring around every part
     extent = canvas.extent()
     inner = tuple(kitfacts.snap(value) for value in (extent[0] - RING_MARGIN, extent[1] - RING_MARGIN,
                                                      extent[2] + RING_MARGIN, extent[3] + RING_MARGIN))
     ring = draw_ring(canvas, "ptap", inner, label=False)
     _straps(canvas, parts, ring, middle_names)
 
-    # Ports: VREF, VCF0 and VCS0 on their tracks, VDD on the p bank's ring, VSS on the outer ring
+    # Label VREF, VCF0 and VCS0 on their tracks, VDD on the p bank's ring and VSS on the outer ring
     ports = {}
     for net in ("VREF", "VCF0", "VCS0"):
         x = kitfacts.snap((spans[net][0] + spans[net][1]) / 2)
@@ -440,13 +440,13 @@ def _straps(canvas, parts, ring, middle):
     for x1, x2 in zip(edges[0::2], edges[1::2]):
         canvas.rect("met1", x1, y - half, x2, y + half)
 
-    # Resistor ring to the outer ring's left side
+    # Tie the resistor ring to the outer ring's left side
     res = parts["res"]
     box = centre(res)
     y = _clear((box[1] + box[3]) / 2, box[3] - STRAP, [y + res.y for _, y in res.ties])
     canvas.rect("met1", ring.centre[0], y - half, box[0], y + half)
 
-    # The pnp's collector pad down to the decoupling's ring, and that ring down to the outer ring
+    # Tie the pnp's collector pad to the decoupling's ring, and that ring to the outer ring
     pnp, refcap = parts["pnp"], parts["refcap"]
     box = centre(refcap)
     x, y = pnp.tie[0] + pnp.x, pnp.tie[1] + pnp.y
@@ -455,7 +455,7 @@ def _straps(canvas, parts, ring, middle):
     canvas.rect("met1", x - half, box[3], x + half, y + half)
     canvas.rect("met1", x - half, ring.centre[1], x + half, box[1])
 
-    # The start-up p ring to the p bank's ring
+    # Tie the start-up p ring to the p bank's ring
     bank, startp = centre(parts["pbank"]), centre(parts["startp"])
     y = _clear(max(bank[1], startp[1]) + STRAP, min(bank[3], startp[3]) - STRAP,
                pads(parts["pbank"]) + pads(parts["startp"]))
