@@ -133,8 +133,10 @@ def _parts(sizes, cache_dir):
     # loads and the core pair next to its centre
     counts = {"MPA": sizes.core_units, "MPB": sizes.core_units, "MPR": sizes.ref_units,
               "MPT": sizes.tail_units, "MPF": sizes.fast_units, "MPS": sizes.slow_units,
-              "MPC": sizes.gate_cap_units, "MPL1": 1, "MPL2": 1}
-    order = array_order(counts, P_ROWS, partners={"MPL1": "MPL2"}, middle=("MPL1", "MPA", "MPB"))
+              "MPC": sizes.gate_cap_units, "MPL1": sizes.load_units, "MPL2": sizes.load_units}
+    partners = {"MPL1": "MPL2"} if sizes.load_units % 2 else {}
+    middle = ("MPL1", "MPA", "MPB") if partners else ("MPL1", "MPL2", "MPA", "MPB")
+    order = array_order(counts, P_ROWS, partners=partners, middle=middle)
     grid = [["dummy"] + row + ["dummy"] for row in order]
     drains = {"MPA": "NA", "MPB": "NB", "MPR": "VREF", "MPT": "VN", "MPF": "VCF0", "MPS": "VCS0", "MPC": "VDD"}
     roles = {role: Terminals(net, "G", "VDD") for role, net in drains.items()}
@@ -162,10 +164,11 @@ def _parts(sizes, cache_dir):
     parts["tail"] = _mos_part("bandgap_tail", "nfet_01v8", sizes.tail_unit, [row], roles, ["TAIL", "VN"], ["VN"],
                               "VSS", cache_dir, pins=["TAIL", "VN"], arrays={"tail": ["MND", "MNT"]})
 
-    # Put the two output diodes side by side
+    # Interleave the two output diodes, ABBA
+    row = ["dummy"] + ["MNF" if unit == "A" else "MNS" for unit in pair_order(sizes.diode_units, "abba")] + ["dummy"]
     roles = {"MNF": Terminals("VCF0", "VCF0", "VSS", diode=True), "MNS": Terminals("VCS0", "VCS0", "VSS", diode=True)}
-    parts["diodes"] = _mos_part("bandgap_diodes", "nfet_01v8", sizes.diode, [["dummy", "MNF", "MNS", "dummy"]],
-                                roles, ["VCF0", "VCS0"], [], "VSS", cache_dir, pins=["VCF0", "VCS0"])
+    parts["diodes"] = _mos_part("bandgap_diodes", "nfet_01v8", sizes.diode, [row], roles, ["VCF0", "VCS0"], [],
+                                "VSS", cache_dir, pins=["VCF0", "VCS0"], arrays={"diodes": ["MNF", "MNS"]})
 
     # Decouple the reference
     row = ["dummy"] + ["MNC"] * sizes.ref_cap_units + ["dummy"]
