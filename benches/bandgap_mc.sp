@@ -6,7 +6,7 @@ Bandgap reference and start ratio of one mismatch sample
 * Options
 * Raise the iteration limits, because with the default ones one operating point of the
 * temperature sweep at tt and 1.8 V ended unconverged at -6582 V
-.option reltol=1e-4 itl1=500 itl2=500
+.option reltol=1e-4 itl1=500 itl2=500 method=gear
 
 * Parameters
 * hold 0 ramps the supply from 0 V over the ramp time, hold 1 holds it at vdd

@@ -10,7 +10,7 @@ Bandgap reference against temperature at 1.7, 1.8 and 1.9 V
 
 * Parameters
 .param vdd=1.8
-.param supply=1.8
+.param supply={vdd}
 
 * Sources
 vsupply vdd 0 {supply}

@@ -177,12 +177,13 @@ def _parts(sizes, cache_dir):
                                 pins=["VREF"])
 
     # Draw the start-up: the inverter's two long p devices in series, its n device and the pull-down
-    roles = {"MSP1": Terminals("SU1", "VREF", "VDD"), "MSP2": Terminals("SU", "VREF", "SU1")}
+    sense = sizes.start_sense
+    roles = {"MSP1": Terminals("SU1", sense, "VDD"), "MSP2": Terminals("SU", sense, "SU1")}
     parts["startp"] = _mos_part("bandgap_startp", "pfet_01v8", sizes.start_p, [["MSP1", "MSP2"]], roles,
-                                ["SU1", "SU"], ["VREF"], "VDD", cache_dir, pins=["SU", "VREF"])
+                                ["SU1", "SU"], [sense], "VDD", cache_dir, pins=["SU", sense])
     parts["startn"] = _mos_part("bandgap_startn", "nfet_01v8", sizes.start_n, [["dummy", "MSN", "dummy"]],
-                                {"MSN": Terminals("SU", "VREF", "VSS")}, ["SU"], ["VREF"], "VSS", cache_dir,
-                                pins=["SU", "VREF"])
+                                {"MSN": Terminals("SU", sense, "VSS")}, ["SU"], [sense], "VSS", cache_dir,
+                                pins=["SU", sense])
     parts["pull"] = _mos_part("bandgap_pull", "nfet_01v8", sizes.start_pull, [["dummy", "MSS", "dummy"]],
                               {"MSS": Terminals("G", "SU", "VSS")}, ["G"], ["SU"], "VSS", cache_dir,
                               pins=["G", "SU"])
@@ -197,7 +198,7 @@ def _parts(sizes, cache_dir):
 
     # Put the level shifts, R1, both R3 and R4 in one resistor array
     chains = {"RLA": sizes.level_units, "RLB": sizes.level_units, "R1_": sizes.ptat_units, "R3A": sizes.vbe_units,
-              "R3B": sizes.vbe_units, "R4_": sizes.ref_units_r}
+              "R3B": sizes.vbe_units_b, "R4_": sizes.ref_units_r}
     resistors = res_array(sizes.res_variant, sizes.res_length, chains, RES_ROWS, tied=TIED, cache_dir=cache_dir,
                           name="bandgap_res")
     nets = {"RLA1": "NA", "RLA2": "X", "RLB1": "NB", "RLB2": "Y", "R1_1": "Y", "R1_2": "E8", "R3A1": "X",

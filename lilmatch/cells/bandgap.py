@@ -18,7 +18,7 @@ class Sizes:
     tail_units: int = 4            # p units into the tail bias diode
     fast_units: int = 17           # p units into VCF0
     slow_units: int = 16           # p units into VCS0
-    gate_cap_units: int = 2        # p units as a capacitor from the core's gate line to VDD
+    gate_cap_units: int = 24        # p units as a capacitor from the core's gate line to VDD
     load_units: int = 2            # p units in each op-amp load, at the core's current per unit
     # Op-amp: n-type input pair, its tail and the tail's bias diode, units of each
     pair_unit: tuple = (4.0, 1.0)
@@ -28,10 +28,11 @@ class Sizes:
     # Output diodes that turn the start currents into VCF0 and VCS0, units of each
     diode: tuple = (0.85, 1.8)
     diode_units: int = 2
-    # Start-up: an inverter on VREF, with two long p devices, that drives a pull-down on the gate line
+    # Start-up: an inverter on a core node, with two long p devices, that drives a pull-down on the gate line
+    start_sense: str = "NA"
     start_p: tuple = (0.42, 4.0)
     start_n: tuple = (0.42, 1.0)
-    start_pull: tuple = (0.42, 2.0)
+    start_pull: tuple = (0.42, 8.0)
     # Reference decoupling, n units from VREF to VSS
     ref_cap_unit: tuple = (4.0, 4.0)
     ref_cap_units: int = 16
@@ -42,7 +43,10 @@ class Sizes:
     res_length: float = 8.0
     level_units: int = 2           # level shift in each core branch
     ptat_units: int = 2            # R1, between Y and the eight-unit emitter
-    vbe_units: int = 20            # R3, from X and from Y to VSS
+    vbe_units: int = 24            # R3A, from X to VSS
+    # R3B, from Y to VSS, shorter than R3A, so that while both pnp are off the op-amp still sees NB below NA
+    # and drives the core up; with equal resistors the core gives no error signal there
+    vbe_units_b: int = 22
     ref_units_r: int = 20          # R4, from VREF to VSS
 
 
@@ -96,10 +100,11 @@ def circuit(sizes=None) -> Circuit:
         cell.add(f"MNF{index}", "nfet_01v8", "VCF0", "VCF0", "VSS", wd, ld, role="start_diode")
         cell.add(f"MNS{index}", "nfet_01v8", "VCS0", "VCS0", "VSS", wd, ld, role="start_diode")
 
-    # Start up: while VREF is low the inverter's output SU pulls the gate line down
-    cell.add("MSP1", "pfet_01v8", "SU1", "VREF", "VDD", *sizes.start_p, role="start")
-    cell.add("MSP2", "pfet_01v8", "SU", "VREF", "SU1", *sizes.start_p, role="start")
-    cell.add("MSN", "nfet_01v8", "SU", "VREF", "VSS", *sizes.start_n, role="start")
+    # Start up: while the core's sense node is low the inverter's output SU pulls the gate line down
+    sense = sizes.start_sense
+    cell.add("MSP1", "pfet_01v8", "SU1", sense, "VDD", *sizes.start_p, role="start")
+    cell.add("MSP2", "pfet_01v8", "SU", sense, "SU1", *sizes.start_p, role="start")
+    cell.add("MSN", "nfet_01v8", "SU", sense, "VSS", *sizes.start_n, role="start")
     cell.add("MSS", "nfet_01v8", "G", "SU", "VSS", *sizes.start_pull, role="start")
 
     # Decouple the reference
@@ -116,6 +121,6 @@ def circuit(sizes=None) -> Circuit:
     _chain(cell, "RLB", "NB", "Y", sizes.level_units, sizes, "level")
     _chain(cell, "R1_", "Y", "E8", sizes.ptat_units, sizes, "ptat")
     _chain(cell, "R3A", "X", "VSS", sizes.vbe_units, sizes, "vbe")
-    _chain(cell, "R3B", "Y", "VSS", sizes.vbe_units, sizes, "vbe")
+    _chain(cell, "R3B", "Y", "VSS", sizes.vbe_units_b, sizes, "vbe")
     _chain(cell, "R4_", "VREF", "VSS", sizes.ref_units_r, sizes, "ref")
     return cell.check_names()
