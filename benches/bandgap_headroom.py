@@ -2,6 +2,7 @@
 """Headroom of every MOS device of the extracted bandgap."""
 
 import os
+import subprocess
 import sys
 from pathlib import Path
 
@@ -11,8 +12,7 @@ sys.path.insert(0, str(ROOT))
 from lilmatch import headroom  # noqa: E402
 from lilmatch.bench_env import Bench  # noqa: E402
 from lilmatch.cells import bandgap  # noqa: E402
-from lilmatch.transfer import TransferError  # noqa: E402
-from lilmatch.transfer_decks import run  # noqa: E402
+from lilmatch.transfer_decks import TROUBLE  # noqa: E402
 
 BENCH = Bench("headroom")
 say, fail = BENCH.say, BENCH.fail
@@ -38,6 +38,24 @@ def deck(header, netlist, vdd, temps, probes):
     return "\n".join(lines)
 
 
+def run(folder, text):
+    """Run the deck with one thread; its echoes go to one file and ngspice's notes to another, so that no note
+    lands inside a printed line."""
+    (folder / "headroom.sp").write_text(text)
+    (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
+    environment = os.environ | {"SPICE_USERINIT_DIR": str(folder), "OMP_NUM_THREADS": "1"}
+    with open(folder / "headroom.out", "w") as out, open(folder / "headroom.err", "w") as err:
+        done = subprocess.run(["ngspice", "-b", "headroom.sp"], cwd=folder, stdout=out, stderr=err,
+                              stdin=subprocess.DEVNULL, env=environment)
+    output = (folder / "headroom.out").read_text(errors="replace")
+    notes = (folder / "headroom.err").read_text(errors="replace")
+    if done.returncode != 0:
+        fail(f"ngspice exited with {done.returncode}; see {folder / 'headroom.err'}")
+    if trouble := [line.strip() for line in (output + notes).split("\n") if TROUBLE.search(line)]:
+        fail(f"ngspice: {trouble[0]}; see {folder / 'headroom.err'}")
+    return output
+
+
 def main():
     netlist, header, folder, vdd = BENCH.environment()
     try:
@@ -51,10 +69,9 @@ def main():
         devices = headroom.instances(netlist.read_text(), "bandgap")
         matched = headroom.match(devices, bandgap.circuit())
         say(f"{len(matched)} devices matched of {len(devices)} extracted; the rest are dummies")
-        output = run(folder, "headroom.sp", deck(header, netlist, vdd, temps,
-                                                  headroom.probe_lines(devices, matched, "xdut")), say)
+        output = run(folder, deck(header, netlist, vdd, temps, headroom.probe_lines(devices, matched, "xdut")))
         results = {temp: headroom.read(output, matched, f"t{temp:g}") for temp in temps}
-    except (headroom.HeadroomError, TransferError) as error:
+    except headroom.HeadroomError as error:
         fail(str(error))
 
     # Print the table and the least margin at each temperature

@@ -80,12 +80,17 @@ def group_name(name):
     return re.sub(r"_?\d+$", "", name) if re.search(r"\d$", name) else name
 
 
+def _key(kind, d, g, s, w, l):
+    """A device's identity by kind, nets and size; Magic writes some net names in lower case."""
+    return (kind, d.upper(), g.upper(), s.upper(), round(w, 3), round(l, 3))
+
+
 def match(devices, circuit):
     """{instance: (group, role)} for every extracted device; a dummy on one rail is left out."""
     keyed = {}
     for device in circuit.devices:
         if hasattr(device, "g"):
-            key = (device.kind, device.d, device.g, device.s, round(device.w, 3), round(device.l, 3))
+            key = _key(device.kind, device.d, device.g, device.s, device.w, device.l)
             keyed.setdefault(key, []).append(device)
 
     # Name a group of units after its first unit, without the unit's number
@@ -93,11 +98,12 @@ def match(devices, circuit):
               for key, units in keyed.items()}
     matched = {}
     for device in devices:
-        key = (device.kind, device.d, device.g, device.s, round(device.w, 3), round(device.l, 3))
-        swapped = (device.kind, device.s, device.g, device.d, round(device.w, 3), round(device.l, 3))
+        key = _key(device.kind, device.d, device.g, device.s, device.w, device.l)
+        swapped = _key(device.kind, device.s, device.g, device.d, device.w, device.l)
         if key in intent or swapped in intent:
             matched[device.instance] = intent.get(key) or intent[swapped]
-        elif {device.d, device.g, device.s} <= set(RAILS) and len({device.d, device.g, device.s}) == 1:
+        elif len({device.d.upper(), device.g.upper(), device.s.upper()} & set(RAILS)) == 1 and \
+                len({device.d.upper(), device.g.upper(), device.s.upper()}) == 1:
             continue
         else:
             raise HeadroomError(f"match: {device.instance} ({device.kind} {device.w}/{device.l} um, "

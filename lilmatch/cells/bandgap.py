@@ -41,7 +41,7 @@ class Sizes:
     # Resistors: strips of res_xhigh_po, all of one size, in series
     res_variant: str = "0p69"
     res_length: float = 8.0
-    level_units: int = 2           # level shift in each core branch
+    level_units: int = 4           # level shift in each core branch
     ptat_units: int = 2            # R1, between Y and the eight-unit emitter
     vbe_units: int = 24            # R3A, from X to VSS
     # R3B, from Y to VSS, shorter than R3A, so that while both pnp are off the op-amp still sees NB below NA
