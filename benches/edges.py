@@ -18,7 +18,9 @@ from lilmatch.transfer_decks import (BLOCK_STOP_NS, READ_AFTER_NS, BlockRun, blo
 # edges take the mean of the offsets from both states, so the sweeps are compared with those.
 SWEPT = ((0, "zero"), (7, "one"), (15, "zero"))
 STEP_PS = 2.0
-EACH_SIDE = 3
+# Leads at 1 and 3 ps on either side: an edge more than 3 ps from method A's fails its row, whether the
+# sweep finds it or not, so wider leads would only spend block transients
+EACH_SIDE = 2
 # A figure that fails every row, for an edge that a sweep did not hold
 NO_EDGE = transfer.NOT_MEASURED
 

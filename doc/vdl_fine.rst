@@ -271,7 +271,7 @@ The rows over mismatch, inl_yield and arbiter_offset_sigma, need the transfer_mc
 Method B
 ~~~~~~~~
 
-``benches/edges.py`` repeats method A at its corner, then converts on the block at six leads in 2 ps steps about method A's edges 0, 7 and 15 (1, 3 and 5 ps on either side). Edges 0 and 15 start from Q = 0 and edge 7 from Q = 1, set by presetting the latch, so both states are swept. Q[k] is read 4 ns after the later of the two tap crossings, once the pulses' falling edges have passed the taps and the latch holds its decision, and a level between 20% and 80% of VDD fails the run. At ss 1.7 V −40 °C one lead of the edge 0 sweep lay so near the arbiter's balance that Q stood at 1.10 V 2.5 ns after the taps, and it reached the rail 3.8 ns after them. The swept edge lies midway between the last lead that read 0 and the first that read 1. A sweep that holds no single turn prints 1000 ps, which fails the row. Row edge_agreement holds the largest difference from method A's edges (mean of both states) to 3 ps at tt, and the project's row target_edge_agreement_corners does the same at ss 1.7 V −40 °C and ff 1.9 V 85 °C.
+``benches/edges.py`` repeats method A at its corner, then converts on the block at four leads in 2 ps steps about method A's edges 0, 7 and 15 (1 and 3 ps on either side). An edge more than 3 ps from method A's fails its row whether or not the sweep finds it, so the leads stop there. The method B table below comes from an earlier run with six leads, out to 5 ps. Edges 0 and 15 start from Q = 0 and edge 7 from Q = 1, set by presetting the latch, so both states are swept. Q[k] is read 4 ns after the later of the two tap crossings, once the pulses' falling edges have passed the taps and the latch holds its decision, and a level between 20% and 80% of VDD fails the run. At ss 1.7 V −40 °C one lead of the edge 0 sweep lay so near the arbiter's balance that Q stood at 1.10 V 2.5 ns after the taps, and it reached the rail 3.8 ns after them. The swept edge lies midway between the last lead that read 0 and the first that read 1. A sweep that holds no single turn prints 1000 ps, which fails the row. Row edge_agreement holds the largest difference from method A's edges (mean of both states) to 3 ps at tt, and the project's row target_edge_agreement_corners does the same at ss 1.7 V −40 °C and ff 1.9 V 85 °C.
 
 The same bench prints the width of code 0 and the carry edge in method B's own LSB, (e_15 − e_0) / 15 of the swept edges. It also runs the block at ΔT = 16 LSB, where every arbiter turns from Q = 0 to Q = 1, and kick_ps is the largest change of a slow stage's delay against the run with START and STOP together, where none turns.
 
