@@ -1,10 +1,11 @@
 # lilmatch build and checks
 
+SHELL := /bin/bash
 PYTHON ?= python3
 BUILD ?= build
 STAMP := $(BUILD)/.installed
 
-.PHONY: all install build check test signoff floorplan sweep clean
+.PHONY: all install build check test signoff signoff-built floorplan sweep clean
 
 all: build
 
@@ -30,9 +31,13 @@ sweep:
 	$(PYTHON) benches/sweep.py --jobs $(SWEEP_JOBS)
 	$(PYTHON) doc/vdl_fine_transfer.py
 
-CONFIGS := vdl_fine primitives
+CONFIGS := vdl_fine primitives bandgap
 
 signoff: build
+	@$(MAKE) --no-print-directory signoff-built
+
+# Sign off what the last build left, without building again
+signoff-built:
 	@for config in $(CONFIGS); do \
 	  start=$$(date +%s); \
 	  signoff run signoff/$$config.toml || exit 1; \
@@ -42,7 +47,13 @@ signoff: build
 	  fi; \
 	done
 
-check: test signoff
+# Run the tests beside the sign-off, because pytest runs on one core and the sign-off can use the other
+check: build
+	@set -o pipefail; ( $(PYTHON) -m pytest -v tests 2>&1 | sed -u 's/^/test: /' ) & tests=$$!; \
+	  $(MAKE) --no-print-directory signoff-built; signed=$$?; \
+	  wait $$tests; tested=$$?; \
+	  echo "check: tests exited with $$tested, sign-off with $$signed"; \
+	  [ $$tested -eq 0 ] && [ $$signed -eq 0 ]
 
 clean:
 	rm -rf $(BUILD) spec
