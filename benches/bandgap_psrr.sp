@@ -4,8 +4,8 @@ Bandgap reference against the supply at 1 MHz
 * Leave out the models, temperature and cells, which signoff supplies
 
 * Options
-* Raise the iteration limits, because with the default ones one operating point of the
-* temperature sweep at tt and 1.8 V ended unconverged at -6582 V
+* Raise the iteration limits, because with the default ones the xhigh_po strips let one operating
+* point of the tempco bench end unconverged at -6582 V
 .option reltol=1e-4 itl1=500 itl2=500
 
 * Parameters
