@@ -84,7 +84,8 @@ alterparam tedge = 2n
 reset
 save f_in tf15 vcf0
 let vhalf = supply / 2
-tran 10p 14n 0 4p
+* Step at most 20 ps: against 4 ps it moved the start ratio of one mismatch sample at ss 1.7 V -40 C by 0.04%
+tran 10p 14n 0 20p
 meas tran t16 trig v(f_in) val=$&vhalf rise=1 targ v(tf15) val=$&vhalf rise=1
 set run = $curplot
 setplot const

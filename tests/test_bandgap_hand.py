@@ -77,7 +77,9 @@ def test_strip_and_thermal_voltage():
 def test_solution_meets_the_core_equations():
     core = design()
     strip = core.strip
-    r1, r3a, r3b, r4 = 2 * strip, 24 * strip, 22 * strip, 20 * strip
+    sizes = Sizes()
+    r1, r3a, r3b, r4 = (count * strip for count in (sizes.ptat_units, sizes.vbe_units, sizes.vbe_units_b,
+                                                    sizes.ref_units_r))
     unit = core.branch - VBE / r3a
     eight = core.branch - VBE / r3b
     log(f"bandgap_hand: DVBE {core.dvbe * 1e3:.4f} mV, PTAT {core.ptat * 1e6:.4f} uA, "

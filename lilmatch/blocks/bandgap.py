@@ -18,7 +18,7 @@ from lilmatch.primitives.units import Terminals, UnitArray, check_sizes, load_un
 
 NAME = "bandgap"
 P_ROWS = 3                # rows of the p bank
-RES_ROWS = 2              # rows of the resistor array
+RES_ROWS = 3              # rows of the resistor array, odd for R3B's odd strip count
 TIED = ("R3A2", "R3B2", "R4_2")
 
 # Floorplan (um)

@@ -12,13 +12,16 @@ class Sizes:
     """Device sizes (um) and unit counts of the bandgap cell."""
 
     # One p unit for every current copy: core branches, reference branch, op-amp loads and outputs
-    p_unit: tuple = (2.0, 2.0)
+    # 3/2 has 1.5 times the area of 2/2 for the core pair's matching, whose current difference the level
+    # shift turns into an offset. 3/3 left the op-amp pair 26 mV of headroom at ss 1.7 V -40 C with low
+    # resistors, and units 3.5 um wide leave the p bank's middle row more than 15 um from its n-tap ring (LU.3)
+    p_unit: tuple = (3.0, 2.0)
     core_units: int = 2            # p units in each core branch
     ref_units: int = 2             # p units into the reference resistor
     tail_units: int = 4            # p units into the tail bias diode
     fast_units: int = 17           # p units into VCF0
     slow_units: int = 16           # p units into VCS0
-    gate_cap_units: int = 24        # p units as a capacitor from the core's gate line to VDD
+    gate_cap_units: int = 16       # p units as a capacitor from the core's gate line to VDD
     load_units: int = 2            # p units in each op-amp load, at the core's current per unit
     # Op-amp: n-type input pair, its tail and the tail's bias diode, units of each
     pair_unit: tuple = (4.0, 1.0)
@@ -45,8 +48,9 @@ class Sizes:
     ptat_units: int = 2            # R1, between Y and the eight-unit emitter
     vbe_units: int = 24            # R3A, from X to VSS
     # R3B, from Y to VSS, shorter than R3A, so that while both pnp are off the op-amp still sees NB below NA
-    # and drives the core up; with equal resistors the core gives no error signal there
-    vbe_units_b: int = 22
+    # and drives the core up; with equal resistors the core gives no error signal there. R3B also sets
+    # the V_BE weight in VREF: 22 strips left VREF rising by 10 mV over -40 to 85 C, and 21 bows it
+    vbe_units_b: int = 21
     ref_units_r: int = 20          # R4, from VREF to VSS
 
 
