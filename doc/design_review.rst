@@ -36,7 +36,7 @@ This table lists findings R1 to R9 of the design review of the plan, and R10 to 
      - serious
      - With tc1 = −1.47e-3 − 5e-7 · rs (about −2.5e-3/K), a ΔV_BE/R start current is 0.57 of typical at −40 °C with high resistors and 1.6 at 85 °C with low ones. The fast line then starts at 1.76 and 0.62 T_CLK, outside both a nearest-edge window (0.5 to 1.5 T_CLK) and a PFD window (1 to 2 T_CLK). A lock at 2 T_CLK doubles the LSB.
      - The start current is a weighted sum of ΔV_BE/R and V_BE/R currents, held so that 16 t_f at VCF0 lies between 0.7 and 1.4 T_CLK at every corner. A lock check on fast tap 8 forces VCF back to VCF0.
-     - Step 5: the bandgap's start_ratio row (0.7 to 1.4 at every corner, resistor corners included). Step 6: the dual DLL schematic run from power-up at ss cold with high resistors, ff hot with low resistors, and tt.
+     - The bandgap's start_ratio row (0.7 to 1.4 at every locked corner, resistor corners included), 0.83 to 1.13 on the extracted cell in ``signoff run signoff/bandgap.toml`` on the sizes and benches of 3e66d51, with start_ok from 0 V on a 0.1 µs and a 10 µs supply ramp, the fault startup_removed, and the rows target_mc_start_ratio and target_mc_start_ratio_corners over ten mismatch samples at tt and at three outer corners (bandgap document, which also gives the schematic's larger spread). Step 6: the dual DLL schematic run from power-up at ss cold with high resistors, ff hot with low resistors, and tt.
    * - R6. CI does not fit 60 minutes on two cores
      - serious
      - Every corner and each of the 40 mismatch samples is its own ngspice run with a 9 s model load. At 2.25 minutes or more per transfer run, transfer alone needs at least 112 core-minutes, without extraction, DRC, LVS or the planted faults.

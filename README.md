@@ -20,10 +20,10 @@ Two commands do all the set-up and every check on a fresh machine:
 
 ```
 make          # installs the package, builds every layout, netlist and report into build/
-make check    # runs the tests and every signoff run
+make check    # runs the tests beside every signoff run
 ```
 
-`make` installs lilmatch in editable mode with its test extra, then runs `python3 -m lilmatch.build`. CI runs `.ci/run`, which checks the tools, calls `make check` and prints the open items in `signoff/pending`.
+`make` installs lilmatch in editable mode with its test extra, then runs `python3 -m lilmatch.build`. `make check` starts pytest in the background, with each of its lines marked `test:`, runs the three sign-off configurations in turn on the same build (`make signoff-built`), and fails when either exits non-zero. Pytest runs on one core, so on two cores it shares the machine with the sign-off's simulations instead of running before them. CI runs `.ci/run`, which checks the tools, calls `make check` and prints the open items in `signoff/pending`.
 
 ## What is built
 
@@ -61,6 +61,8 @@ The matched primitives are built beside the cells, two sizes of each, and signed
 
 The bandgap cell is laid out by `python3 -m lilmatch.blocks.bandgap --out build`, and by `make build`, from the sizes in `lilmatch.cells.bandgap.Sizes`, so a changed size or unit count only needs a rebuild. Its p bank holds every p copy of the core current in three point-symmetric rows, with the core pair and the op-amp loads next to the centre unit. The op-amp's n devices, the output diodes and the start-up devices sit in rings of their own below a met3 channel, and the resistor array and the 1:8 pnp array below them. Every net between the parts rises on met4 to its own track in the channel. The op-amp loads and the output diodes are one unit each, so each pair is placed symmetric about its array's centre but cannot share a centroid. A unit count that cannot be centred, such as two odd resistor chains, is refused before anything is drawn.
 
+The bandgap document (`doc/bandgap.rst`) gives the cell's design, ports, headroom, the rows at every corner on its schematic and on its extracted netlist, its spread over mismatch and the hand check of its core.
+
 The fine stage's document (`doc/vdl_fine.rst`) gives its floorplan, ports, area by part, check times, planted faults, the conversion test and the transfer curve by both methods at every corner. `make floorplan` redraws its picture, `doc/vdl_fine_floorplan.png`, from the built GDS. `make sweep` runs the full transfer sweep of the extracted block at tt in 2 ps steps outside CI and redraws `doc/vdl_fine_transfer.png` with its tables.
 
 The primitives document (`doc/primitives.rst`) gives their layout, the rule limits, the sign-off figures at the three corners and the second methods.
@@ -82,7 +84,7 @@ A cell may ask for its right half to be drawn as the mirror image of its left ha
 
 ## Sign-off
 
-`signoff run signoff/vdl_fine.toml` judges DRC, LVS and PEX of the five cells and of the laid-out fine stage, the area rows, the four layout faults and the two transfer faults of the fine stage, and every row of the specification. `signoff run signoff/primitives.toml` judges DRC, LVS and PEX of the 25 primitive cells and their project rows (pair offset, mirror ratio, ΔV_BE, resistor ratio, row spread and ring areas) at tt, ss 1.7 V −40 °C and ff 1.9 V 85 °C, and it ends in SIGNOFF PASS. `make check` runs both and prints the time of each. After the fine stage's run it judges the edge model's INL and DNL yields at the stage and arbiter spreads that the run measured (`python3 -m lilmatch.model_yield build/signoff/vdl_fine/report.json signoff/pending`, rows target_model_inl_yield and target_model_dnl_yield), and it fails when a missed row is not listed in `signoff/pending` as a `lilmatch:miss:` row or a met row still is. The locked specification lives in `signoff/*.limits.toml` and is copied from the shared lock with `rsync -rl --exclude pending ../shared/lock/ .` whenever it changes. The project's own rows are named `target_*`. Everything not met or not built yet is listed in `signoff/pending`, which CI prints. A row under which nothing fails is removed from that list. The planted faults that are not built yet stay open as the project's `lilmatch:fault:*` rows.
+`signoff run signoff/vdl_fine.toml` judges DRC, LVS and PEX of the five cells and of the laid-out fine stage, the area rows, the four layout faults and the two transfer faults of the fine stage, and every row of the specification. `signoff run signoff/primitives.toml` judges DRC, LVS and PEX of the 25 primitive cells and their project rows (pair offset, mirror ratio, ΔV_BE, resistor ratio, row spread and ring areas) at tt, ss 1.7 V −40 °C and ff 1.9 V 85 °C, and it ends in SIGNOFF PASS. `signoff run signoff/bandgap.toml` judges DRC, LVS and PEX of the bandgap cell and of the three line cells that its start bench uses, start_ok and start_ratio at the five locked corners, the project's start-up, headroom and mismatch rows, the stretch rows of tempco and PSRR, and the fault startup_removed (see the bandgap document, `doc/bandgap.rst`). `make check` runs the three configurations and prints the time of each. After the fine stage's run it judges the edge model's INL and DNL yields at the stage and arbiter spreads that the run measured (`python3 -m lilmatch.model_yield build/signoff/vdl_fine/report.json signoff/pending`, rows target_model_inl_yield and target_model_dnl_yield), and it fails when a missed row is not listed in `signoff/pending` as a `lilmatch:miss:` row or a met row still is. The locked specification lives in `signoff/*.limits.toml` and is copied from the shared lock with `rsync -rl --exclude pending ../shared/lock/ .` whenever it changes. The project's own rows are named `target_*`. Everything not met or not built yet is listed in `signoff/pending`, which CI prints. A row under which nothing fails is removed from that list. The planted faults that are not built yet stay open as the project's `lilmatch:fault:*` rows.
 
 The replica bench (`benches/replica.sp`) builds a 16-stage line of extracted delay cells with a tap_buffer on every tap and a line_bias at its head, for both lines in one transient, and locks them by a secant search on VCF and VCS to 6.2500 ns and 6.6406 ns inside 0.3 V to VDD − 0.3 V. The delay-cell document gives the lock at every corner and the run that made it.
 
@@ -98,4 +100,4 @@ Two benches judge the dense cells as the fine stage uses them. `benches/arbiter_
 
 ## Tests
 
-`python3 -m pytest -v tests` runs the tests: the Tcl and SPICE writers, device generation at two sizes, illegal sizes and kit names, the router, the layout check against cases just past each limit, every primitive at its two sizes with its netlist and rule report, faults edited into copies of the built primitives (a centroid one grid step past 5 nm, a missing dummy, a ring gap of one contact pitch, a shield one cell short), the second methods of ΔV_BE and of the mirror ratio, the repeat bench outside signoff, the sizing equations against a simulated line of extracted cells and at their settling and matching limits, the lock search's failing outcome, the arbiter's decisions on its schematic and on its extracted netlist at every locked corner, the statistical edge model against its windows and against a hand calculation of its variance, the role finder and share arithmetic of the stage_shares bench, the arbiter_shares bench's roles, groups, search and hand ratio, with its decks run on stand-in cells (`tests/test_arbiter_shares.py`), the model-yield step against reports just past each row (`tests/test_model_yield.py`), the tap-loading sweep on the schematic cells with and without the tap buffers, the net-capacitance reader and pair comparison with a hand sum of one net from the GDS as its second method (`tests/test_netcap.py`), the supply hand figure (`tests/test_supply_hand.py`), the row placer and channel router (`tests/test_layout.py`), the layout check on a block's hierarchy with mirrored rows, rotated devices, several shielded buses and met4 tap wires (`tests/test_rules_block.py`), the conversion of the extracted fine stage at the replicas' lock and at its own lock with the reader of its printed codes (`tests/test_vdl_fine_convert.py`), the transfer analysis and the transfer and edges benches' decks against cases just past each window, swapped lines, a doubled LSB, garbled edge files and a hand-worked edge (`tests/test_transfer.py`), the block's transient at two time steps (`tests/test_transfer_step.py`), the fine stage's area by part against its cells (`tests/test_floorplan.py`), the resistor array's order, refusals and built cells (`tests/test_res_array.py`), the bandgap layout's rule report, ports and devices against its intent, at its sizes and at changed ones (`tests/test_bandgap_layout.py`), and the figure logic of the delay, stage_mc, tap_kick and arbiter_pulses decks, run on stand-in cells whose delays the test sets (`tests/test_bench_logic.py`). A case that fails and stays in as a listed miss is marked as an expected failure, with its reason, and pytest prints it. Each listed miss also stands in `signoff/pending` as a `lilmatch:miss:` row with its best figure.
+`python3 -m pytest -v tests` runs the tests: the Tcl and SPICE writers, device generation at two sizes, illegal sizes and kit names, the router, the layout check against cases just past each limit, every primitive at its two sizes with its netlist and rule report, faults edited into copies of the built primitives (a centroid one grid step past 5 nm, a missing dummy, a ring gap of one contact pitch, a shield one cell short), the second methods of ΔV_BE and of the mirror ratio, the repeat bench outside signoff, the sizing equations against a simulated line of extracted cells and at their settling and matching limits, the lock search's failing outcome, the arbiter's decisions on its schematic and on its extracted netlist at every locked corner, the statistical edge model against its windows and against a hand calculation of its variance, the role finder and share arithmetic of the stage_shares bench, the arbiter_shares bench's roles, groups, search and hand ratio, with its decks run on stand-in cells (`tests/test_arbiter_shares.py`), the model-yield step against reports just past each row (`tests/test_model_yield.py`), the tap-loading sweep on the schematic cells with and without the tap buffers, the net-capacitance reader and pair comparison with a hand sum of one net from the GDS as its second method (`tests/test_netcap.py`), the supply hand figure (`tests/test_supply_hand.py`), the row placer and channel router (`tests/test_layout.py`), the layout check on a block's hierarchy with mirrored rows, rotated devices, several shielded buses and met4 tap wires (`tests/test_rules_block.py`), the conversion of the extracted fine stage at the replicas' lock and at its own lock with the reader of its printed codes (`tests/test_vdl_fine_convert.py`), the transfer analysis and the transfer and edges benches' decks against cases just past each window, swapped lines, a doubled LSB, garbled edge files and a hand-worked edge (`tests/test_transfer.py`), the block's transient at two time steps (`tests/test_transfer_step.py`), the fine stage's area by part against its cells (`tests/test_floorplan.py`), the resistor array's order, refusals and built cells (`tests/test_res_array.py`), the bandgap layout's rule report, ports and devices against its intent, at its sizes and at changed ones (`tests/test_bandgap_layout.py`), the bandgap headroom reader (`tests/test_headroom.py`), the hand solution of the bandgap core against one operating point of its schematic at tt (`tests/test_bandgap_hand.py`), and the figure logic of the delay, stage_mc, tap_kick and arbiter_pulses decks, run on stand-in cells whose delays the test sets (`tests/test_bench_logic.py`). A case that fails and stays in as a listed miss is marked as an expected failure, with its reason, and pytest prints it. Each listed miss also stands in `signoff/pending` as a `lilmatch:miss:` row with its best figure.
