@@ -465,6 +465,29 @@ Second method
 
 The simulated ΔV_BE reads about 1.1% high because the kit's pnp is not ideal (reverse Early voltage, a β of about 13 and high injection). A factor of 2 in the PTAT current, X and E8 swapped or R1 and R3 swapped each fail the comparison, and the test holds cases just past each tolerance.
 
+``tests/test_headroom.py`` checks the headroom figure the same way. It runs the headroom bench's own deck on the schematic at tt, 1.8 V, 27 °C, and compares the reader's margin for one core p device and one op-amp pair device with a hand margin. The hand margin takes V_DS from the node voltages and V_DSAT as the overdrive, but never less than 4·U_T.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Hand V_DS (V)
+     - Hand V_DSAT (mV)
+     - Hand margin (mV)
+     - Bench margin (mV)
+   * - XMPA1 (core)
+     - 0.867
+     - 124 (overdrive)
+     - 742.9
+     - 717.3
+   * - XMN2_1 (op-amp pair)
+     - 0.376
+     - 103.5 (4·U_T)
+     - 272.5
+     - 310.0
+
+The tolerance is 2·U_T (51.7 mV), because the model's V_DSAT and the hand one differ by 1 to 2.5 U_T here. A doubled, halved or negated margin fails, and so do drain and source or gate and drain swapped, which the test catches on the signed V_DS and V_GS against the node voltages.
+
 Faults
 ------
 

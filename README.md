@@ -100,4 +100,4 @@ Two benches judge the dense cells as the fine stage uses them. `benches/arbiter_
 
 ## Tests
 
-`python3 -m pytest -v tests` runs the tests: the Tcl and SPICE writers, device generation at two sizes, illegal sizes and kit names, the router, the layout check against cases just past each limit, every primitive at its two sizes with its netlist and rule report, faults edited into copies of the built primitives (a centroid one grid step past 5 nm, a missing dummy, a ring gap of one contact pitch, a shield one cell short), the second methods of ΔV_BE and of the mirror ratio, the repeat bench outside signoff, the sizing equations against a simulated line of extracted cells and at their settling and matching limits, the lock search's failing outcome, the arbiter's decisions on its schematic and on its extracted netlist at every locked corner, the statistical edge model against its windows and against a hand calculation of its variance, the role finder and share arithmetic of the stage_shares bench, the arbiter_shares bench's roles, groups, search and hand ratio, with its decks run on stand-in cells (`tests/test_arbiter_shares.py`), the model-yield step against reports just past each row (`tests/test_model_yield.py`), the tap-loading sweep on the schematic cells with and without the tap buffers, the net-capacitance reader and pair comparison with a hand sum of one net from the GDS as its second method (`tests/test_netcap.py`), the supply hand figure (`tests/test_supply_hand.py`), the row placer and channel router (`tests/test_layout.py`), the layout check on a block's hierarchy with mirrored rows, rotated devices, several shielded buses and met4 tap wires (`tests/test_rules_block.py`), the conversion of the extracted fine stage at the replicas' lock and at its own lock with the reader of its printed codes (`tests/test_vdl_fine_convert.py`), the transfer analysis and the transfer and edges benches' decks against cases just past each window, swapped lines, a doubled LSB, garbled edge files and a hand-worked edge (`tests/test_transfer.py`), the block's transient at two time steps (`tests/test_transfer_step.py`), the fine stage's area by part against its cells (`tests/test_floorplan.py`), the resistor array's order, refusals and built cells (`tests/test_res_array.py`), the bandgap layout's rule report, ports and devices against its intent, at its sizes and at changed ones (`tests/test_bandgap_layout.py`), the bandgap headroom reader (`tests/test_headroom.py`), the hand solution of the bandgap core against one operating point of its schematic at tt (`tests/test_bandgap_hand.py`), and the figure logic of the delay, stage_mc, tap_kick and arbiter_pulses decks, run on stand-in cells whose delays the test sets (`tests/test_bench_logic.py`). A case that fails and stays in as a listed miss is marked as an expected failure, with its reason, and pytest prints it. Each listed miss also stands in `signoff/pending` as a `lilmatch:miss:` row with its best figure.
+`python3 -m pytest -v tests` runs the tests: the Tcl and SPICE writers, device generation at two sizes, illegal sizes and kit names, the router, the layout check against cases just past each limit, every primitive at its two sizes with its netlist and rule report, faults edited into copies of the built primitives (a centroid one grid step past 5 nm, a missing dummy, a ring gap of one contact pitch, a shield one cell short), the second methods of ΔV_BE and of the mirror ratio, the repeat bench outside signoff, the sizing equations against a simulated line of extracted cells and at their settling and matching limits, the lock search's failing outcome, the arbiter's decisions on its schematic and on its extracted netlist at every locked corner, the statistical edge model against its windows and against a hand calculation of its variance, the role finder and share arithmetic of the stage_shares bench, the arbiter_shares bench's roles, groups, search and hand ratio, with its decks run on stand-in cells (`tests/test_arbiter_shares.py`), the model-yield step against reports just past each row (`tests/test_model_yield.py`), the tap-loading sweep on the schematic cells with and without the tap buffers, the net-capacitance reader and pair comparison with a hand sum of one net from the GDS as its second method (`tests/test_netcap.py`), the supply hand figure (`tests/test_supply_hand.py`), the row placer and channel router (`tests/test_layout.py`), the layout check on a block's hierarchy with mirrored rows, rotated devices, several shielded buses and met4 tap wires (`tests/test_rules_block.py`), the conversion of the extracted fine stage at the replicas' lock and at its own lock with the reader of its printed codes (`tests/test_vdl_fine_convert.py`), the transfer analysis and the transfer and edges benches' decks against cases just past each window, swapped lines, a doubled LSB, garbled edge files and a hand-worked edge (`tests/test_transfer.py`), the block's transient at two time steps (`tests/test_transfer_step.py`), the fine stage's area by part against its cells (`tests/test_floorplan.py`), the resistor array's order, refusals and built cells (`tests/test_res_array.py`), the bandgap layout's rule report, ports and devices against its intent, at its sizes and at changed ones (`tests/test_bandgap_layout.py`), the bandgap headroom reader and its margins against a hand figure from node voltages (`tests/test_headroom.py`), the hand solution of the bandgap core against one operating point of its schematic at tt (`tests/test_bandgap_hand.py`), and the figure logic of the delay, stage_mc, tap_kick and arbiter_pulses decks, run on stand-in cells whose delays the test sets (`tests/test_bench_logic.py`). A case that fails and stays in as a listed miss is marked as an expected failure, with its reason, and pytest prints it. Each listed miss also stands in `signoff/pending` as a `lilmatch:miss:` row with its best figure.
