@@ -437,7 +437,7 @@ A unit that keeps 3/2's gate drive and matches like 3/4 needs about twice 3/2's 
 Second method
 -------------
 
-``tests/test_bandgap_hand.py`` solves the core's equations by hand (``lilmatch.bandgap_hand``), from the unit counts, the kit's strip resistance (25.23 kΩ for 0.69 × 8 µm) and V_BE of Q1 as the one simulated input, and compares the result with one operating point of the schematic at tt, 1.8 V, 27 °C, whose test copy puts a 0 V source in series with R1 to read the PTAT current. On 3e66d51:
+``tests/test_bandgap_hand.py`` solves the core's equations by fixed-point iteration, as a hand calculation would (``lilmatch.bandgap_hand``), from the unit counts, the kit's strip resistance (25.23 kΩ for 0.69 × 8 µm) and V_BE of Q1 as the one simulated input, and compares the result with one operating point of the schematic at tt, 1.8 V, 27 °C, whose test copy puts a 0 V source in series with R1 to read the PTAT current. On 3e66d51:
 
 .. list-table::
    :header-rows: 1

@@ -1,4 +1,4 @@
-"""Bandgap core by hand against one ngspice operating point."""
+"""Hand solution of the bandgap core against one ngspice operating point."""
 
 import math
 import os
@@ -244,7 +244,7 @@ def test_hand_figures_match_the_operating_point(tmp_path):
     trouble = [line for line in text.split("\n") if TROUBLE.search(line)]
     assert not trouble, f"ngspice reported {trouble[:3]}; see {tmp_path / 'run.log'}"
 
-    # Solve by hand from V(X) and compare
+    # Solve the hand equations from V(X) and compare
     printed = hand.read_figures(text, PRINTED)
     log(f"bandgap_hand: simulated DVBE {printed['dvbe'] * 1e3:.4f} mV, PTAT {printed['ptat'] * 1e6:.4f} uA, "
         f"V(X) {printed['vx']:.5f} V, V(Y) {printed['vy']:.5f} V, V(E8) {printed['ve8']:.5f} V, "
