@@ -112,7 +112,7 @@ so I = ΔV_BE / R1 + V_BE / R3B and VREF = R4 · I. R3B is three strips shorter 
      - res_xhigh_po 0.69 × 8
      - 20
 
-Every p copy is one unit of the same pfet, so each ratio is a unit count. The level shift turns any difference of the two core currents into an offset at the op-amp's inputs, RLA · ΔI, which R1 then sees against ΔV_BE. The p unit is 3/2 µm, with 1.5 times the area of the earlier 2/2 and 30 mV less overdrive. Longer units match better but need more gate drive, which lowers the gate line, and the op-amp pair, whose drains sit on that line, cannot give it up at ss 1.7 V −40 °C (see Designs tried).
+Every resistor is built from the strip of the large res_pair primitive (res_xhigh_po 0.69 × 8 µm), whose two four-strip devices differed by 1.63% σ against 3.25% for the small 0.35 × 4 µm strip (primitives document). Scaled by strip count from that figure, R1 with its two strips carries about 1.6% σ, the largest of the resistors and small against the core pair's share below. Every p copy is one unit of the same pfet, so each ratio is a unit count. The level shift turns any difference of the two core currents into an offset at the op-amp's inputs, RLA · ΔI, which R1 then sees against ΔV_BE. The p unit is 3/2 µm, with 1.5 times the area of the earlier 2/2 and 30 mV less overdrive. Longer units match better but need more gate drive, which lowers the gate line, and the op-amp pair, whose drains sit on that line, cannot give it up at ss 1.7 V −40 °C (see Designs tried).
 
 The start-up is an inverter on NA, with two 0.42/4 µm p devices in series to keep its current small, driving MSS, which pulls the gate line G down while NA is low. Once the core runs, NA sits about 0.9 V above VSS, the inverter's output SU falls to within 6 mV of VSS (row target_start_released, at most 0.1 V) and MSS is off. The inverter itself still draws 4 to 122 nA (see Open items). The whole cell draws 57 µA at tt, 1.8 V, 27 °C in an operating point of its schematic.
 
