@@ -41,7 +41,7 @@ This table lists findings R1 to R9 of the design review of the plan, and R10 to 
      - serious
      - Every corner and each of the 40 mismatch samples is its own ngspice run with a 9 s model load. At 2.25 minutes or more per transfer run, transfer alone needs at least 112 core-minutes, without extraction, DRC, LVS or the planted faults.
      - Mismatch samples use their own bench, transfer_mc, which starts from the tt lock voltages and takes at most two secant steps. Both replicas share one transient per step, and every bench uses the largest time step that passes the halving test. Deck run times are measured on the extracted cells and kept in the budget table. The target is 100 core-minutes.
-     - Step 1: the single-core run time of the replica deck at tt on the extracted cells, 114.7 s for 8 secant steps on commit 51771cb, and ``.ci/run`` on a clean clone pinned to two cores (``taskset -c 0,1``), 667 s on commit e3d14b6 against 381 s on eight cores. Step 2 (the primitives): 623 s on two cores against 441 s on eight, on commit 2d37ae3, of which signoff/primitives.toml took 69 s and 38 s. Each later step repeats the two-core run. Step 3 (characterisation): 2646 s on two cores against 1026 s on eight, on commit 3cca2d7, of which signoff/vdl_fine.toml took 2035 s and 527 s, and the single-core time of every deck in the characterisation document, where the stage spread lines were cut to ten stages to halve that bench. The compact cells: 1930 s on two cores on commit bf7a341, of which the tests took 354 s, signoff/vdl_fine.toml 1497 s and signoff/primitives.toml 64 s, and 739 s on eight cores on commit 4cc0628, which changes only documents and the tests' extraction helper. Step 4: transfer_mc and its run time.
+     - Step 1: the single-core run time of the replica deck at tt on the extracted cells, 114.7 s for 8 secant steps on commit 51771cb, and ``.ci/run`` on a clean clone pinned to two cores (``taskset -c 0,1``), 667 s on commit e3d14b6 against 381 s on eight cores. Step 2 (the primitives): 623 s on two cores against 441 s on eight, on commit 2d37ae3, of which signoff/primitives.toml took 69 s and 38 s. Each later step repeats the two-core run. Step 3 (characterisation): 2646 s on two cores against 1026 s on eight, on commit 3cca2d7, of which signoff/vdl_fine.toml took 2035 s and 527 s, and the single-core time of every deck in the characterisation document, where the stage spread lines were cut to ten stages to halve that bench. The compact cells: 1930 s on two cores on commit bf7a341, of which the tests took 354 s, signoff/vdl_fine.toml 1497 s and signoff/primitives.toml 64 s, and 739 s on eight cores on commit 4cc0628, which changes only documents and the tests' extraction helper. The transfer curve (step 4, without transfer_mc) and the bandgap (step 5): 3899 s on two cores on commit 24d8e6d, where ``make check`` runs the tests beside the sign-off (tests 1151 s, signoff/vdl_fine.toml 3526 s, signoff/primitives.toml 58 s, signoff/bandgap.toml 296 s), against 2244 s on four cores, and 4526 s on two cores on bc016ee with the tests run first. This misses the 55 minutes on two cores. Most of it goes to the edges bench, which repeats method A at three corners before its block transients, to the 40 mismatch samples of stage_mc and arbiter_offset, and to the two transfer faults, which rerun the transfer bench at every corner. Step 4: transfer_mc and its run time.
    * - R7. The lock search has no range limit and no failing outcome
      - moderate
      - At ss, 1.7 V and −40 °C the VP branch leaves saturation above VCF ≈ 1.08 V, and a secant step on the flattened curve can go past VDD, where an ideal source still applies it. A search that stops 40 ps short gives LSB = 21.9 ps, which passes the ±15% row with DNL and INL unchanged.
