@@ -3,6 +3,8 @@
 import re
 from dataclasses import dataclass
 
+from lilmatch.circuit import Mos
+
 RAILS = ("VDD", "VSS")
 
 # Roles whose devices need no saturation margin: capacitors and the start-up switches
@@ -15,19 +17,6 @@ DEVICE_LINE = re.compile(r"^headroom: (\S+) (\S+) vgs (\S+) vds (\S+) vth (\S+) 
 
 class HeadroomError(ValueError):
     """A netlist, an operating point or a device that cannot be read; the message names it."""
-
-
-@dataclass(frozen=True)
-class Extracted:
-    """One MOS instance of the extracted cell."""
-
-    instance: str
-    kind: str
-    d: str
-    g: str
-    s: str
-    w: float
-    l: float
 
 
 @dataclass(frozen=True)
@@ -68,8 +57,8 @@ def instances(text, cell):
         sizes = dict((key.lower(), float(value)) for key, value in SIZE.findall(match.group(7)))
         if "w" not in sizes or "l" not in sizes:
             raise HeadroomError(f"netlist: {match.group(1)} has no w or l")
-        devices.append(Extracted(match.group(1), match.group(6), match.group(2), match.group(3), match.group(4),
-                                 sizes["w"], sizes["l"]))
+        devices.append(Mos(match.group(1), match.group(6), match.group(2), match.group(3), match.group(4),
+                           sizes["w"], sizes["l"]))
     if not devices:
         raise HeadroomError(f"netlist: {cell} holds no MOS device")
     return devices
@@ -101,12 +90,12 @@ def match(devices, circuit):
         key = _key(device.kind, device.d, device.g, device.s, device.w, device.l)
         swapped = _key(device.kind, device.s, device.g, device.d, device.w, device.l)
         if key in intent or swapped in intent:
-            matched[device.instance] = intent.get(key) or intent[swapped]
+            matched[device.name] = intent.get(key) or intent[swapped]
         elif len({device.d.upper(), device.g.upper(), device.s.upper()} & set(RAILS)) == 1 and \
                 len({device.d.upper(), device.g.upper(), device.s.upper()}) == 1:
             continue
         else:
-            raise HeadroomError(f"match: {device.instance} ({device.kind} {device.w}/{device.l} um, "
+            raise HeadroomError(f"match: {device.name} ({device.kind} {device.w}/{device.l} um, "
                                 f"d {device.d}, g {device.g}, s {device.s}) is no device of the intent")
     return matched
 
@@ -115,12 +104,12 @@ def probe_lines(devices, matched, top):
     """Control lines that print each matched device's operating point, prefixed 'headroom:'."""
     lines = []
     for device in devices:
-        if device.instance not in matched:
+        if device.name not in matched:
             continue
-        path = f"@m.{top}.{device.instance.lower()}.msky130_fd_pr__{device.kind}"
+        path = f"@m.{top}.{device.name.lower()}.msky130_fd_pr__{device.kind}"
         for name in ("vgs", "vds", "vth", "vdsat"):
             lines.append(f"let {name}_now = {path}[{name}]")
-        lines.append(f'echo "headroom: {device.instance} $label vgs $&vgs_now vds $&vds_now vth $&vth_now '
+        lines.append(f'echo "headroom: {device.name} $label vgs $&vgs_now vds $&vds_now vth $&vth_now '
                      f'vdsat $&vdsat_now"')
     return lines
 

@@ -43,7 +43,7 @@ def printed(values):
 
 def test_reads_instances_and_matches_in_any_case():
     devices = headroom.instances(NETLIST, "demo")
-    assert [device.instance for device in devices] == ["X0", "X1", "X2", "X3"]
+    assert [device.name for device in devices] == ["X0", "X1", "X2", "X3"]
     matched = headroom.match(devices, demo_circuit())
     log(f"headroom: matched {matched}")
     assert matched == {"X0": ("MP", "core"), "X1": ("MP", "core"), "X2": ("MN", "start_diode")}
