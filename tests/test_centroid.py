@@ -13,6 +13,7 @@ import pytest
 
 from conftest import ROOT, extract, log
 from lilmatch import check, kit, netlist
+from lilmatch.bandgap_hand import thermal_voltage
 from lilmatch.circuit import Circuit
 from lilmatch.magicgen import BipolarSpec, ResistorSpec, generate, tcl_for
 from lilmatch.primitives import PrimitiveError, centroid
@@ -252,8 +253,7 @@ echo "dvbe pnp_array_l $&large"
 
 def thermal_dvbe(temp_c):
     """V_T ln 8 in volts at TEMP_C."""
-    boltzmann, charge = 1.380649e-23, 1.602176634e-19
-    return boltzmann * (temp_c + 273.15) / charge * math.log(8)
+    return thermal_voltage(temp_c) * math.log(8)
 
 
 def read_dvbe(text, cells):
