@@ -444,7 +444,7 @@ A positive offset means that A must lead by that much to win. The mean offset (t
 
 The extracted arbiter's offset depends on the state its last decision left. Deciding from Q = 0 it needs B to lead by a few ps, and from Q = 1 it needs A to lead by a few ps, so each decision favours a change of state. The schematic arbiter shows about 1 ps of this, and presetting only the latch (with .ic) shows about 1.5 ps, so the extracted mutex carries the memory. target_arbiter_state_offset holds the larger of the two states' offsets to 2.4 ps.
 
-The resolution time constant misses 100 ps at both ss corners, where the cross-coupled devices sit near their threshold at the metastable point. A 1 fs lead then needs about 6.9 τ, which must fit in the roughly 1.2 ns between the last tap and the high-rank capture.
+The resolution time constant misses 100 ps at both ss corners, where the cross-coupled devices sit near their threshold at the metastable point. A 1 fs lead then needs about 6.9 τ. The two-rank capture of design review R2 reads Q[7] and Q[15] four fast stages (1.56 ns) after their taps, while 6.9 τ alone is 1.54 ns on the dense cells at ss 1.7 V −40 °C (τ = 223.9 ps, target_arbiter_tau), before the filter, the gating, the latch and the output inverter add their delay. The capture instants as written therefore do not leave the built arbiters time to settle at ss 1.7 V −40 °C.
 
 As a second method, the offset at tt was compared with a plain sweep of the source skew in 0.5 ps steps on the same deck, outside sign-off, with the delay cell of design 2 at VC = 1.0 V and 18 fF on each pin: the decision flipped between −4.24 and −3.73 ps from Q = 0 (bisection −3.83 ps) and between 4.09 and 4.61 ps from Q = 1 (bisection 4.20 ps).
 

@@ -21,7 +21,7 @@ This table lists findings R1 to R9 of the design review of the plan, and R10 to 
      - serious
      - When locked, the slow line is 16 t_s = T_CLK + t_f = 6640.6 ps long, so the last arbiter of one conversion settles while the first arbiter of the next can already change. With ΔT = 15.5 LSB followed by 0.5 LSB, the common window is at most 24.4 ps, less the settling time of an arbiter 12 ps from its edge.
      - The word is read in two ranks from DLL phases that track the lock. Q[7:0] is captured 13 fast stages after STOP and retimed to the second capture, and Q[15:8] is captured 21 fast stages after STOP.
-     - Step 4: code_errors in the supply bench, which runs the worst pairs back to back and reads the word in two ranks.
+     - Step 4: code_errors in the supply bench, which runs the worst pairs back to back and reads the word in two ranks. These instants read Q[7] and Q[15] 1.56 ns after their taps, too soon for the built arbiters to settle at ss 1.7 V −40 °C, where 6.9 τ is 1.54 ns (Characterisation of the central cells, Offset, spread and resolution).
    * - R3. An unbuffered arbiter input makes the next stage's delay depend on the decision
      - serious
      - A NAND2 input on a tap node draws a different charge when its output falls. In two probes the next tap moved by 3.0 ps at a 1 LSB lead and 13.7 ps at 16 LSB, and by 1.8 to 11 ps over four device sizes. Near edge k this shift adds to the real LSB and passes the +15% row at 4.3 ps, yet method A and the replica lock cannot see it.

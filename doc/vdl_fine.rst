@@ -36,11 +36,11 @@ Every port is a label on metal in the top cell. The inputs and controls leave on
    * - START
      - input
      - met3, left edge
-     - input edge, rising, into the slow line's input dummy
+     - input edge, the rising edge of a 2.5 ns pulse, into the slow line's input dummy
    * - STOP
      - input
      - met3, left edge
-     - adjacent clock phase, rising, into the fast line's input dummy
+     - adjacent clock phase, the rising edge of a 2.5 ns pulse, into the fast line's input dummy
    * - VCS
      - analog input
      - met3, left edge
@@ -52,7 +52,7 @@ Every port is a label on metal in the top cell. The inputs and controls leave on
    * - Q[15:0]
      - output
      - met4, right edge
-     - thermometer code, Q[0] on the top track
+     - thermometer code, Q[0] on the top track, Q[k] valid from 4 ns after the later of its two taps' rising crossings until its next decision
    * - VDD
      - supply
      - met1, n-well ring
@@ -61,6 +61,8 @@ Every port is a label on metal in the top cell. The inputs and controls leave on
      - ground
      - met1, p-tap ring
      - ground and the isolated p-well
+
+Every row of the block is measured and met with START and STOP as 2.5 ns pulses with 50 ps edges and with Q[k] read 4 ns after the later of its two taps' crossings, so the DLL and phase select must deliver 2.5 ns pulses and the readout must capture Q[k] no sooner. The arbiters settle slowest at ss 1.7 V −40 °C (target_arbiter_tau). There, in the CI run of commit a821595, every bit that the edges bench read 4 ns after its taps was at a rail, and a lead near the arbiter's balance took Q to the rail 3.8 ns after the taps (Method B).
 
 TS[k] and TF[k], the outputs of stage k of each line, are labelled on met2 at their tap stacks, so a bench can probe them, also under a planted fault. In the extracted netlist they are ``ts[k]`` and ``tf[k]``, and the input dummies' outputs are ``tsin`` and ``tfin``.
 
@@ -266,7 +268,7 @@ The table comes from ``signoff sim signoff/vdl_fine.toml transfer`` on the worki
 
 Every inner edge lies above the line through the end points, so the smallest INL is the end points' 0. Code 6, the width that stage 6 adds, is the widest code at four corners, 0.10 to 0.23 LSB, as the earlier probes in the Floorplan section found. At ss 1.7 V 85 °C code 1 is widest (0.102 LSB), with codes 6 and 7 at 0.077 and 0.078 LSB.
 
-The rows over mismatch, inl_yield and arbiter_offset_sigma, need the transfer_mc bench, which is not built yet, so inl_yield stands in ``signoff/pending``.
+The rows over mismatch, inl_yield and arbiter_offset_sigma, need the transfer_mc bench, which is not built yet. Row inl_yield is missed already by the built cells: at the stage and arbiter spreads of the signoff run on commit 47a86a8 (2.589 and 8.376 ps), the edge model gives an INL yield of 0.787 against the specification's 0.9 (``python3 -m lilmatch.model_yield``, 20,000 draws, seed 1). It stands in ``signoff/pending``.
 
 Method B
 ~~~~~~~~
@@ -328,7 +330,7 @@ The table comes from the edges bench in the CI run of commit ff038bd on eight co
 
 The kick reads 0.03 ps at every corner, which is three steps of the crossing times as ngspice prints them (six digits, 10 fs at 7 ns), so it is an upper bound. The carry edge lies 0.2 to 0.26 LSB past 16 LSB, because code 0 is wider than one LSB by the same amount.
 
-At each turn the bench also prints the lead between the two taps, which is the arbiter's offset in place. It lies between the offsets that the arbiter bench finds from the two states, which are 5.4 ps apart at tt. In the block the state moves the offset by about 1 ps, so the arbiter bench's state offset comes mostly from the presetting pulse 1.3 ns before its test edges.
+At each turn the bench also prints the lead between the two taps, which is the arbiter's offset in place. It lies between the offsets that the arbiter bench finds from the two states, which are 5.4 ps apart at tt. With the latch preset by .ic before a single conversion, as in this bench, the state moves the offset in the block by about 1 ps. A preset latch leaves out the memory that a real decision leaves in the mutex, so this figure does not bound the state offset in back-to-back conversions.
 
 ``make sweep`` runs the whole sweep at tt outside CI: method A, then every lead from 0 to 16 LSB in 2 ps steps with all 16 bits read. It writes ``doc/vdl_fine_transfer.csv`` (code and bits at each lead) and ``doc/vdl_fine_transfer_edges.csv`` (each swept edge against method A's), and ``doc/vdl_fine_transfer.py`` draws the picture below from them.
 
