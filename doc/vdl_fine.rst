@@ -62,7 +62,7 @@ Every port is a label on metal in the top cell. The inputs and controls leave on
      - met1, p-tap ring
      - ground and the isolated p-well
 
-Every row of the block is measured and met with START and STOP as 2.5 ns pulses with 50 ps edges and with Q[k] read 4 ns after the later of its two taps' crossings, so the DLL and phase select must deliver 2.5 ns pulses and the readout must capture Q[k] no sooner. The arbiters settle slowest at ss 1.7 V −40 °C (target_arbiter_tau). There, in the CI run of commit a821595, every bit that the edges bench read 4 ns after its taps was at a rail, and a lead near the arbiter's balance took Q to the rail 3.8 ns after the taps (Method B).
+The transfer and arbiter offset rows are measured and met with START and STOP as 2.5 ns pulses with 50 ps edges and with Q[k] read 4 ns after the later of its two taps' crossings, so the DLL and phase select must deliver 2.5 ns pulses and the readout must capture Q[k] no sooner. The supply current row (1.5 mA) and the INL yield row (0.9) are missed by the built cells, at 1.739 to 1.767 mA at tt (supply_cells bench, signoff run on 47a86a8) and 0.787 (lilmatch.model_yield in the CI run of commit 7fe6f94), and stand in signoff/pending. The arbiters settle slowest at ss 1.7 V −40 °C (target_arbiter_tau). There, in the CI run of commit a821595, every bit that the edges bench read 4 ns after its taps was at a rail, and a lead near the arbiter's balance took Q to the rail 3.8 ns after the taps (Method B).
 
 TS[k] and TF[k], the outputs of stage k of each line, are labelled on met2 at their tap stacks, so a bench can probe them, also under a planted fault. In the extracted netlist they are ``ts[k]`` and ``tf[k]``, and the input dummies' outputs are ``tsin`` and ``tfin``.
 
